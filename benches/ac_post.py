@@ -1,0 +1,28 @@
+"""Cutoff and Q from the ac bench's responses."""
+import os
+from pathlib import Path
+
+from thule_biquad.measure import cutoff, fit_q, read_wrdata
+
+run = Path(os.environ["SIGNOFF_DIR"])
+
+
+def response(setting):
+    data = read_wrdata(run / f"ac_{setting}.dat")
+    return data["frequency"], data["v(vout)"] / data["v(vin)"]
+
+
+results = {}
+for setting in ("1m", "10k", "bottom", "top"):
+    freq, h = response(setting)
+    results[setting] = (freq, h, cutoff(freq, h))
+
+print(f"fc_bottom_khz = {results['bottom'][2] / 1e3:.5g}")
+print(f"fc_top_khz = {results['top'][2] / 1e3:.5g}")
+print(f"fc_1m_khz = {results['1m'][2] / 1e3:.5g}")
+print(f"fc_10k_khz = {results['10k'][2] / 1e3:.5g}")
+for setting in ("1m", "10k"):
+    freq, h, fc = results[setting]
+    fit = fit_q(freq, h, fc)
+    print(f"q_{setting} = {fit.q:.5g}")
+    print(f"pole_{setting}_mhz = {fit.pole / 1e6:.5g}")

@@ -1,0 +1,21 @@
+* idd: supply current at the 1 MHz setting, quiet, from a transient after power-up
+.option num_threads=1
+.include $ROOT/cells/biquad_core.spice
+.include $ROOT/rtl/fine_law.inc
+.include $ROOT/benches/setting.inc
+.param rngp = 1 manp = man_c54 expp = expo_c54
+
+Vdd vdd 0 pwl(0 0 2u {vdd})
+Iref iref 0 5u
+
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 biquad_core
+Rsrc vcm vin 10k
+Cload vout 0 5p
+
+.control
+tran 10n 30u 0 20n
+meas tran idd_avg avg i(Vdd) from=20u to=30u
+let idd_ma = -idd_avg*1e3
+echo "idd_ma = $&idd_ma"
+.endc
+.end

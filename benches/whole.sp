@@ -1,0 +1,66 @@
+* whole: power-up, reset, 1 MHz setting written through biquad_ctrl, two tones through 10 kohm
+.option num_threads=1
+.include $ROOT/cells/biquad_core.spice
+
+* supply and reference
+Vdd vdd 0 pwl(0 0 2u {vdd})
+Iref iref 0 5u
+
+* control port, 10 MHz clock with 1 ns edges through 1 kohm
+* The clock runs through reset and stops on the write edge at 3.4 us, so the
+* setting must already be at the outputs.
+.param tck = 100n
+Vclk clk_src 0 pulse(0 {vdd} 1u 1n 1n {tck/2-1n} {tck} 25)
+Vrst rst_src 0 pwl(0 0 2.5u 0 2.501u {vdd})
+Vwe  we_src  0 pwl(0 0 3.32u 0 3.321u {vdd} 3.42u {vdd} 3.421u 0)
+* setting word {range 1, fine 54} = 1110110, on wdata[6:0]
+Vw6 w6_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
+Vw5 w5_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
+Vw4 w4_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
+Vw3 w3_src 0 0
+Vw2 w2_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
+Vw1 w1_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
+Vw0 w0_src 0 0
+Va1 a1_src 0 0
+Va0 a0_src 0 0
+Rclk clk_src clk 1k
+Rrst rst_src rst_n 1k
+Rwe we_src we 1k
+Rw6 w6_src w6 1k
+Rw5 w5_src w5 1k
+Rw4 w4_src w4 1k
+Rw3 w3_src w3 1k
+Rw2 w2_src w2 1k
+Rw1 w1_src w1 1k
+Rw0 w0_src w0 1k
+Ra1 a1_src a1 1k
+Ra0 a0_src a0 1k
+Cclk clk 0 5f
+Crst rst_n 0 5f
+Cwe we 0 5f
+
+* biquad_ctrl under Icarus
+.model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/biquad_ctrl.vvp"]
+a_in [clk rst_n we a1 a0 w6 w5 w4 w3 w2 w1 w0] [d_clk d_rst d_we d_a1 d_a0 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] to_logic
+a_ctrl [d_clk d_rst d_we d_a1 d_a0 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
++ [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat] null ctrl
+a_out [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat]
++ [rng man7 man6 man5 man4 man3 man2 man1 man0 exp2 exp1 exp0 sat] to_analog
+
+* filter, input referred to the vcm pin
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 biquad_core
+Vtone1 t1 vcm sin(0 25m 200k 0 0 0)
+Vtone2 src t1 sin(0 10m 5meg 0 0 0)
+Rsrc src vin 10k
+Cin vin 0 0.2p
+Cload vout 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 40u 20u 2n
+wrdata whole.dat v(vin) v(vout) v(vcm) v(rng) v(man7) v(man0) v(exp2) v(sat)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements, trim procedure and fine law of the thule-biquad filter."""
