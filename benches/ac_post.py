@@ -25,4 +25,4 @@ for setting in ("1m", "10k"):
     freq, h, fc = results[setting]
     fit = fit_q(freq, h, fc)
     print(f"q_{setting} = {fit.q:.5g}")
-    print(f"pole_{setting}_mhz = {fit.pole / 1e6:.5g}")
+    print(f"pole_{setting}_mhz = {fit.pole_hz / 1e6:.5g}")

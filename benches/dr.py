@@ -10,6 +10,7 @@ from thule_biquad import bench
 from thule_biquad.measure import dr_db, integrated_noise, read_wrdata, swing_for_thd, thd, tone
 
 SETTINGS = {"1m": ("high", bench.HIGH_1M_CODE), "10k": ("low", bench.LOW_10K_CODE)}
+FIRST_DRIVES = {"1m": (0.1, 0.2), "10k": (0.03, 0.06)}
 TARGET_DBC = -40.0
 CHECK_DB = 1.0
 
@@ -35,7 +36,7 @@ def tone_run(name, rng, code, amplitude, index):
     period = 1 / ftone
     control = (bench.select(rng, code)
                + f"alterparam amp = {amplitude:.6g}\nalterparam ftone = {ftone:.6g}\nreset\n"
-               + f"tran {period / 512:.4g} {8 * period:.4g} {4 * period:.4g} {period / 256:.4g}\n"
+               + f"tran {period / 512:.4g} {8 * period:.4g} {3.5 * period:.4g} {period / 256:.4g}\n"
                + f"wrdata dr_{name}_{index}.dat v(vout) v(vcm)\n")
     bench.run(bench.filter_deck(f"dr: {name} tone {index}", header, netlist,
                                 "option reltol=1e-4\n" + control), run, f"dr_{name}_{index}")
@@ -46,12 +47,19 @@ def tone_run(name, rng, code, amplitude, index):
 
 for name, (rng, code) in SETTINGS.items():
     fc, noise = small_signal(name, rng, code)
-    points = [tone_run(name, rng, code, amplitude, index) for index, amplitude in enumerate((0.15, 0.3))]
+    drives = list(FIRST_DRIVES[name])
+    points = [tone_run(name, rng, code, drive, index) for index, drive in enumerate(drives)]
     for attempt in range(3):
-        (a1, t1), (a2, t2) = sorted(points, key=lambda point: abs(point[1] - TARGET_DBC))[:2]
+        nearest = sorted(range(len(points)), key=lambda index: abs(points[index][1] - TARGET_DBC))[:2]
+        (a1, t1), (a2, t2) = (points[index] for index in nearest)
         estimate = swing_for_thd(a1, t1, a2, t2, TARGET_DBC)
-        drive = 0.5 * estimate
-        check = tone_run(name, rng, code, drive, 2 + attempt)
+
+        # drive scaled by the nearest run's gain, kept within a factor of 3 of it
+        closest = nearest[0]
+        gain = points[closest][0] / (2 * drives[closest])
+        drive = min(max(estimate / (2 * gain), drives[closest] / 3), 3 * drives[closest])
+        drives.append(drive)
+        check = tone_run(name, rng, code, drive, len(points))
         points.append(check)
         if abs(check[1] - TARGET_DBC) <= CHECK_DB:
             break

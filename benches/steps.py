@@ -45,6 +45,7 @@ with open(run / "cutoffs.csv", "w") as table:
 # mismatch samples are other parts, so only the nominal typical run is held to the table
 mismatch = "MC_MM_SWITCH=1" in header.read_text()
 if corner == "tt" and not mismatch:
+    # a missing table fails the run, after this run's table is written for make ratio-table
     committed = trim.load_table(bench.ROOT / "data" / "ratio_table.json")
     moved = sum(committed[rng].reference_code != ranges[rng].reference_code for rng in ranges)
     drift = max(abs(100 * (new / old - 1)) for rng in ranges

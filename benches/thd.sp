@@ -22,12 +22,13 @@ option reltol=1e-4
 * scale the drive for exactly 100 mV peak at vout
 ac lin 1 200k 200k
 let gain = abs(v(vout))
-let drive = 0.1/gain[0]
-alterparam amp = $&drive
+let drive = 0.1/gain
+set drivevalue = "$&drive"
+alterparam amp = $drivevalue
 reset
 
-tran 2n 40u 20u 2n
+tran 2n 40u 18u 2n
 wrdata thd.dat v(vout) v(vcm)
-echo "drive_v = $&drive"
+echo "drive_v = $drivevalue"
 .endc
 .end

@@ -60,7 +60,7 @@ Cload vout 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 40u 20u 2n
+tran 1n 40u 18u 2n
 wrdata whole.dat v(vin) v(vout) v(vcm) v(rng) v(man7) v(man0) v(exp2) v(sat)
 .endc
 .end
