@@ -1,0 +1,40 @@
+* buffer: loop gain of the output buffer at unity gain into 5 pF
+.option num_threads=1
+Vdd vdd 0 {vdd}
+Iref iref 0 5u
+x_bias iref iota0 iota1 iota2 iota3 ibuf vdd 0 bias
+
+* the OTA bias outputs loaded as in the filter
+xd0 iota0 iota0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1 iota1 iota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 iota2 iota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3 iota3 iota3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input at 0.68 vdd behind the filter's 15 pF node
+Vcm cm 0 {0.68*vdd}
+Rsrc cm in 100k
+Cin in 0 15p
+
+x_buf in fb out ibuf vdd 0 buffer
+Cload out 0 5p
+
+* loop break: closed at DC, open and driven at ac
+Lbreak out fb 1T
+Cbreak fb drive 1T
+Vdrive drive 0 dc 0 ac 1
+
+.control
+ac dec 50 1k 1g
+let loop = -v(out)/v(fb)
+let loop_db = db(loop)
+let loop_phase = 180*cph(loop)/pi
+meas ac ugf when loop_db=0
+meas ac phase_at_ugf find loop_phase when loop_db=0
+let pm_deg = 180 + phase_at_ugf
+let ugf_mhz = ugf/1e6
+meas ac dc_gain_db find loop_db at=1k
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_gain_db = $&dc_gain_db"
+.endc
+.end
