@@ -1,0 +1,54 @@
+* ota_gm: transconductance and idle currents of ota_prog at one DAC word
+.option num_threads=1
+.param rng=1 man=200 expo=5
+
+Vdd vdd 0 {vdd}
+Vaux vaux 0 {vdd}
+
+* control word
+Vrng  rng  0 {vdd*rng}
+Vman0 man0 0 {vdd*(floor(man/1)-2*floor(man/2))}
+Vman1 man1 0 {vdd*(floor(man/2)-2*floor(man/4))}
+Vman2 man2 0 {vdd*(floor(man/4)-2*floor(man/8))}
+Vman3 man3 0 {vdd*(floor(man/8)-2*floor(man/16))}
+Vman4 man4 0 {vdd*(floor(man/16)-2*floor(man/32))}
+Vman5 man5 0 {vdd*(floor(man/32)-2*floor(man/64))}
+Vman6 man6 0 {vdd*(floor(man/64)-2*floor(man/128))}
+Vman7 man7 0 {vdd*(floor(man/128)-2*floor(man/256))}
+Vexp0 exp0 0 {vdd*(floor(expo/1)-2*floor(expo/2))}
+Vexp1 exp1 0 {vdd*(floor(expo/2)-2*floor(expo/4))}
+Vexp2 exp2 0 {vdd*(floor(expo/4)-2*floor(expo/8))}
+
+* bias current and common mode from their own supply, so i(Vdd) is the OTA alone
+Ibias vaux ibias 1u
+x_vcm vcm vaux 0 vcm_gen
+
+* inputs at vcm, output held at 0.68 vdd
+Vin inp vcm dc 0 ac 1
+x_ota inp vcm out ibias rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 ota_prog
+Vout out 0 {0.68*vdd}
+
+.control
+save all @m.x_ota.xm1.msky130_fd_pr__nfet_01v8[id] @m.x_ota.xm2.msky130_fd_pr__nfet_01v8[id]
+
+* idle currents from a quiet transient
+tran 10n 4u
+meas tran idd avg i(Vdd) from=2u to=4u
+let itail_vec = @m.x_ota.xm1.msky130_fd_pr__nfet_01v8[id] + @m.x_ota.xm2.msky130_fd_pr__nfet_01v8[id]
+meas tran itail avg itail_vec from=2u to=4u
+meas tran iout avg i(Vout) from=2u to=4u
+set itail_value = "$&itail"
+set idd_value = "$&idd"
+set iout_value = "$&iout"
+
+* small-signal transconductance, positive from inp to out
+ac dec 1 1k 1k
+let gm = real(i(Vout))
+let voffset = $iout_value/gm
+let idd_ota = -$idd_value
+echo "gm = $&gm"
+echo "itail = $itail_value"
+echo "idd = $&idd_ota"
+echo "voffset = $&voffset"
+.endc
+.end
