@@ -164,7 +164,7 @@ def gm_lines(words, rng, output, frequency=1e3):
                   "reset\n"
                   f"ac lin 1 {frequency:g} {frequency:g}\n"
                   "let gm = real(i(Vout))\n"
-                  f"echo \"{index} {man} {exp} $&gm[0]\" >> {output}\n")
+                  f"echo \"{index} {man} {exp} $&gm\" >> {output}\n")
     return lines
 
 
