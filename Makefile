@@ -31,8 +31,8 @@ ratio-table: rtl
 
 # the whole filter at tt: response printed, plot in build/
 demo: rtl
-	$(SIGNOFF) sim signoff/biquad.toml whole --corner tt
-	$(SIGNOFF) sim signoff/biquad.toml ac --corner tt
+	$(SIGNOFF) sim signoff/biquad.toml whole --corner tt --samples 0
+	$(SIGNOFF) sim signoff/biquad.toml ac --corner tt --samples 0
 	$(PYTHON) tools/plot_response.py build/signoff/biquad.sim.ac/spec/ac/tt build/response_tt.png
 
 signoff: rtl
