@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the findings below were fixed in the plan. The last column gives the test or run that covers each one and its result so far. Results come from the schematic at tt unless the row says otherwise. A row that says "not run yet" is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - Krummenacher pair in weak inversion gives -12 to -21 dBc at 200 mVpp
+     - fatal
+     - pair in strong inversion at the 1 MHz setting, fine law in logic
+     - thd and dr rows at every corner, not run yet
+   * - vcm = vdd/2 leaves no headroom for the pair and tail at ss_cold
+     - serious
+     - vcm = 0.68 vdd, and level-shifted mirrors 1 and 2 in ota_prog and a level-shifted load in the buffer, because simulation showed the plain diode at 1.16 V at ss_cold (doc/notes/buffer_headroom.md)
+     - buffer alone at 100 mV peak, 200 kHz: -77 dBc at ss_cold, -55 dBc at ff_cold. Filter thd at ss_cold not run yet
+   * - noise budget without flicker
+     - serious
+     - thermal and flicker of every device budgeted, C2 = 15 pF
+     - dr rows, not run yet
+   * - unary DAC too large to simulate
+     - serious
+     - floating-point DAC, law in logic
+     - monotonic_mismatch row, not run yet
+   * - low-range output mirror mismatch sets Q
+     - serious
+     - input side switched between 10 and 100 units, 10 output units kept
+     - q_10khz_mismatch row, not run yet
+   * - ratio table without its reference code
+     - serious
+     - table records range, reference code, corner and digest, and the trim refuses another code
+     - pytest cases for a wrong reference code and a stale digest, passing
+   * - outputs loading one edge after the write
+     - serious
+     - output flip-flops load on the write edge
+     - logic bench cases with the clock stopped after each write, 0 failures. The whole bench stops its clock on the write edge and the 1 MHz setting reaches the filter
+   * - trim offset clips fine codes
+     - minor
+     - sat output
+     - logic bench cases at both ends, 0 failures
+   * - trim error above 4 %
+     - minor
+     - r = 1.052, law and table errors held small
+     - trim rows at every corner, not run yet
+   * - 5 MHz tone compresses the input OTA
+     - minor
+     - tones of 50 mVpp and 20 mVpp
+     - function rows: -0.26 dB at 200 kHz and -28.4 dB at 5 MHz at tt
+   * - output conductance and excess phase move Q
+     - minor
+     - Q budget corrected
+     - q rows: 0.698 at the 1 MHz setting and 0.720 at the 10 kHz setting at tt, other corners not run yet
+   * - buffer phase margin needs 90 to 150 uA
+     - minor
+     - GBW 10 to 20 MHz with a zero resistor, 105 uA
+     - buffer_phase_margin row: 74 deg at tt, 72 to 81 deg over the four corners in block runs
+   * - systematic offsets of the OTAs
+     - serious
+     - mirror 3 and output units sized for gain error, input DC from the vcm pin
+     - thd and dr rows, not run yet
+   * - transmission gate in series with the output current
+     - minor
+     - range switch acts on mirror gates
+     - ota_prog switches only gates (cells/ota_prog.spice)
+   * - Q defined as a plain biquad fit
+     - minor
+     - fit of a biquad and one real pole over 0.1 to 3 times the cutoff
+     - pytest cases on known biquads with and without the pole, passing
+   * - one stored trim offset rounds twice and misses 1 MHz by 4.5 % on a part 2.4 % low
+     - serious
+     - the trim procedure runs once for each target from the one measured cutoff, and the trim bench trims to 100 kHz in both ranges, 10 kHz in the low range and 1 MHz in the high range
+     - pytest case for the 2.4 % part, passing. Trim bench rows at every corner not run yet
