@@ -34,7 +34,18 @@ Every figure below is from the schematic (transistors with junction areas and es
 | control logic bench failures, unknown outputs after reset | 0, 0 | `signoff sim signoff/biquad.toml logic` |
 | control logic after the stock flow: violations, setup and hold slack | 0, 18.9 ns, 0.19 ns | `bash flow/run_flow.sh` |
 
-The rows not yet met or not yet run at every corner are listed in signoff/pending, which CI prints.
+The whole `signoff run signoff/biquad.toml` on a fresh clone (schematic, four corners, 20 mismatch samples at tt, 885 s of CI on 8 cores) met 16 of 26 items, among them:
+
+| Row | Worst over the corners |
+|---|---|
+| function_pass, function_stop | -0.33 dB, -26.3 dB (ss_hot) |
+| range_bottom, range_top | 6.04 kHz (ss_cold), 1161 kHz (ss_hot) |
+| q_1mhz, q_10khz | 0.695 (ss_hot), 0.729 (ff_cold) |
+| dr_1mhz | 50.1 dB (ff_cold) |
+| supply_current | 0.450 mA (tt) |
+| buffer_phase_margin | 72.0 deg (ff_cold) |
+
+The rows not yet met, with their figures, are listed in signoff/pending, which CI prints.
 
 ## Tools and set-up
 
