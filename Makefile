@@ -25,8 +25,11 @@ law:
 	$(PYTHON) tools/make_law.py
 
 # ratio table from the typical transistor sweep of the steps bench
+# A failed sweep stops here, so no earlier run's table is copied.
 ratio-table: rtl
-	-$(SIGNOFF) sim signoff/biquad.toml steps --corner tt --samples 0
+	rm -rf build/signoff/biquad.sim.steps
+	$(SIGNOFF) sim signoff/biquad.toml steps --corner tt --samples 0
+	mkdir -p data
 	cp build/signoff/biquad.sim.steps/spec/steps/tt/ratio_table.json data/ratio_table.json
 
 # the whole filter at tt: response printed, plot in build/

@@ -31,7 +31,7 @@ print(f"span_low = {cutoffs['low'][-1] / cutoffs['low'][0]:.4g}")
 print(f"span_high = {cutoffs['high'][-1] / cutoffs['high'][0]:.4g}")
 
 # ratio table of this run, referenced to the codes nearest 100 kHz
-digest = trim.netlist_digest(bench.NETLISTS + bench.LAW_FILES)
+digest = trim.netlist_digest(bench.netlists() + bench.law_files())
 ranges = {}
 for rng, values in cutoffs.items():
     reference = min(range(64), key=lambda code: abs(values[code] / 100e3 - 1))
@@ -44,12 +44,17 @@ with open(run / "cutoffs.csv", "w") as table:
 
 # mismatch samples are other parts, so only the nominal typical run is held to the table
 mismatch = "MC_MM_SWITCH=1" in header.read_text()
+committed_path = bench.root() / "data" / "ratio_table.json"
 if corner == "tt" and not mismatch:
-    # a missing table fails the run, after this run's table is written for make ratio-table
-    committed = trim.load_table(bench.ROOT / "data" / "ratio_table.json")
-    moved = sum(committed[rng].reference_code != ranges[rng].reference_code for rng in ranges)
-    drift = max(abs(100 * (new / old - 1)) for rng in ranges
-                for old, new in zip(committed[rng].ratios, ranges[rng].ratios))
-    print(f"table_reference_moved = {moved}")
-    print(f"table_drift_pct = {drift:.4g}")
+    # Without a committed table the two table figures are not printed, and
+    # their rows fail; this run's table is still written for make ratio-table.
+    if committed_path.is_file():
+        committed = trim.load_table(committed_path)
+        moved = sum(committed[rng].reference_code != ranges[rng].reference_code for rng in ranges)
+        drift = max(abs(100 * (new / old - 1)) for rng in ranges
+                    for old, new in zip(committed[rng].ratios, ranges[rng].ratios))
+        print(f"table_reference_moved = {moved}")
+        print(f"table_drift_pct = {drift:.4g}")
+    else:
+        print(f"steps: {committed_path}: no committed ratio table", file=sys.stderr)
 sys.exit(0)

@@ -10,8 +10,8 @@ from thule_biquad import bench, trim
 TARGETS = {"low": (100e3, 10e3), "high": (100e3, 1e6)}
 
 header, netlist, run = bench.environment()
-table = trim.load_table(bench.ROOT / "data" / "ratio_table.json")
-digest = trim.netlist_digest(bench.NETLISTS + bench.LAW_FILES)
+table = trim.load_table(bench.root() / "data" / "ratio_table.json")
+digest = trim.netlist_digest(bench.netlists() + bench.law_files())
 
 # production measurement at the reference codes
 control = "".join(bench.ac_lines(rng, table[rng].reference_code, f"reference_{rng}.dat") for rng in TARGETS)

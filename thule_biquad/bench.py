@@ -8,11 +8,8 @@ from pathlib import Path
 
 from .measure import MeasurementError, cutoff, read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
-LAW_CSV = ROOT / "rtl" / "fine_law.csv"
-NETLISTS = [ROOT / "cells" / name for name in
-            ("ota_prog.spice", "bias.spice", "vcm_gen.spice", "buffer.spice", "biquad_core.spice")]
-LAW_FILES = [ROOT / "rtl" / "fine_law.inc", LAW_CSV]
+NETLIST_NAMES = ("ota_prog.spice", "bias.spice", "vcm_gen.spice", "buffer.spice", "biquad_core.spice")
+OP_LIMIT = 0.05
 
 # typical cutoffs that fix the sweep windows
 LOW_10K_CODE = 9
@@ -22,6 +19,27 @@ STEP = 1.052
 
 class BenchError(RuntimeError):
     """A simulation did not run or gave no result."""
+
+
+def root():
+    """The project's root, which is the working folder that signoff and make start in.
+
+    The package's own path is not used, because an editable install of another
+    checkout would then simulate that checkout's cells.
+    """
+    here = Path.cwd()
+    if not (here / "cells" / "biquad_core.spice").is_file():
+        raise BenchError(f"{here}: not the project's root (no cells/biquad_core.spice)")
+    return here
+
+
+def netlists():
+    """The cell netlists that a ratio table depends on, in a fixed order."""
+    return [root() / "cells" / name for name in NETLIST_NAMES]
+
+
+def law_files():
+    return [root() / "rtl" / "fine_law.inc", root() / "rtl" / "fine_law.csv"]
 
 
 def environment():
@@ -39,12 +57,13 @@ def environment():
 
 def law():
     """DAC words (man, exp) by fine code, from the generated law."""
-    if not LAW_CSV.is_file():
-        raise BenchError(f"{LAW_CSV}: no fine law")
-    rows = [line for line in LAW_CSV.read_text().splitlines() if line and not line.startswith("#")]
+    path = root() / "rtl" / "fine_law.csv"
+    if not path.is_file():
+        raise BenchError(f"{path}: no fine law")
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
     words = [(int(row["man"]), int(row["exp"])) for row in csv.DictReader(rows)]
     if len(words) != 64:
-        raise BenchError(f"{LAW_CSV}: {len(words)} codes, expected 64")
+        raise BenchError(f"{path}: {len(words)} codes, expected 64")
     return words
 
 
@@ -57,13 +76,15 @@ def nominal_cutoff(rng, code):
 
 def filter_deck(title, header, netlist, control):
     """The filter with its bench source and load, around a .control section."""
+    top = root()
     return f"""* {title}
 .include {header}
 .include {netlist}
 .option num_threads=1
-.include {ROOT}/cells/biquad_core.spice
-.include {ROOT}/rtl/fine_law.inc
-.include {ROOT}/benches/setting.inc
+.include {top}/cells/biquad_core.spice
+.include {top}/rtl/fine_law.inc
+.include {top}/benches/setting.inc
+.include {top}/benches/nodeset.inc
 
 Vdd vdd 0 {{vdd}}
 Iref iref 0 5u
@@ -84,13 +105,45 @@ set wr_vecnames
 
 
 def select(rng, code):
-    """Control lines that apply one setting."""
+    """Control lines that apply one setting and log its operating point to op.txt."""
     words = law()
     man, exp = words[code]
     return (f"alterparam rngp = {1 if rng == 'high' else 0}\n"
             f"alterparam manp = {man}\n"
             f"alterparam expp = {exp}\n"
-            "reset\n")
+            "reset\n"
+            "op\n"
+            "let op_x = v(x_core.x) - v(vcm)\n"
+            "let op_y = v(x_core.y) - v(vcm)\n"
+            f"echo \"{rng} {code} $&op_x $&op_y\" >> op.txt\n"
+            "destroy all\n")
+
+
+def check_operating_points(run_folder, limit=OP_LIMIT):
+    """Largest offset of x or y from vcm over the settings of a run, failing beyond limit.
+
+    A failed operating point becomes ngspice's transient one, which can leave the
+    integrators far from vcm. An .ac or .noise linearised there is wrong without
+    any error, so such a run must not give figures.
+    """
+    path = Path(run_folder) / "op.txt"
+    if not path.is_file() or not path.read_text().strip():
+        raise BenchError(f"{path}: no operating points logged")
+    worst = 0.0
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        try:
+            rng, code, offsets = fields[0], int(fields[1]), [float(value) for value in fields[2:4]]
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}:{number}: not an operating-point row: {line!r}") from None
+        if len(offsets) != 2:
+            raise BenchError(f"{path}:{number}: not an operating-point row: {line!r}")
+        offset = max(abs(value) for value in offsets)
+        if offset > limit:
+            raise BenchError(f"{path}:{number}: {rng} code {code} starts with x or y {1e3 * offset:.0f} mV "
+                             f"from vcm (limit {1e3 * limit:.0f} mV)")
+        worst = max(worst, offset)
+    return worst
 
 
 def ac_lines(rng, code, output, points=100, below=30.0, above=6.0):
@@ -105,6 +158,7 @@ def run(deck, run_folder, name):
     """Write and run a deck with ngspice, failing on any error."""
     path = Path(run_folder) / f"{name}.sp"
     path.write_text(deck)
+    (Path(run_folder) / "op.txt").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=run_folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(run_folder) / f"{name}.log").write_text(log)
@@ -113,6 +167,8 @@ def run(deck, run_folder, name):
     errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|.*fatal)", line)]
     if errors:
         raise BenchError(f"{path}: {errors[0].strip()}")
+    if "op.txt" in deck:
+        check_operating_points(run_folder)
     return log
 
 
@@ -126,12 +182,16 @@ def measured_cutoff(path):
 
 
 def ota_deck(title, header, netlist, control):
-    """ota_prog alone, biased as in the filter, with its output held at vcm."""
+    """ota_prog alone, biased as in the filter, with its output held at 0.68 vdd.
+
+    The output goes to its own source, because its DC current would pull the
+    divider of vcm_gen down and starve the tail at the high words.
+    """
     return f"""* {title}
 .include {header}
 .include {netlist}
 .option num_threads=1
-.include {ROOT}/benches/setting.inc
+.include {root()}/benches/setting.inc
 
 Vdd vdd 0 {{vdd}}
 Iref iref 0 5u
@@ -139,7 +199,7 @@ x_bias iref ibias iota1 iota2 iota3 ibuf vdd 0 bias
 x_vcm vcm vdd 0 vcm_gen
 x_ota inp vcm out ibias rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 ota_prog
 Vin inp vcm dc 0 ac 1
-Vout out vcm 0
+Vout out 0 {{0.68*vdd}}
 Vunused1 iota1 0 0.7
 Vunused2 iota2 0 0.7
 Vunused3 iota3 0 0.7
@@ -164,7 +224,8 @@ def gm_lines(words, rng, output, frequency=1e3):
                   "reset\n"
                   f"ac lin 1 {frequency:g} {frequency:g}\n"
                   "let gm = real(i(Vout))\n"
-                  f"echo \"{index} {man} {exp} $&gm\" >> {output}\n")
+                  f"echo \"{index} {man} {exp} $&gm\" >> {output}\n"
+                  "destroy all\n")
     return lines
 
 
