@@ -24,13 +24,9 @@ logic: rtl
 law:
 	$(PYTHON) tools/make_law.py
 
-# ratio table from the typical transistor sweep of the steps bench
-# A failed sweep stops here, so no earlier run's table is copied.
-ratio-table: rtl
-	rm -rf build/signoff/biquad.sim.steps
-	$(SIGNOFF) sim signoff/biquad.toml steps --corner tt --samples 0
-	mkdir -p data
-	cp build/signoff/biquad.sim.steps/spec/steps/tt/ratio_table.json data/ratio_table.json
+# ratio table from the typical transistor sweep (writes data/ratio_table.json)
+ratio-table:
+	$(PYTHON) tools/make_ratio_table.py
 
 # the whole filter at tt: response printed, plot in build/
 demo: rtl

@@ -3,6 +3,7 @@
 .include $ROOT/cells/biquad_core.spice
 .include $ROOT/rtl/fine_law.inc
 .include $ROOT/benches/setting.inc
+.include $ROOT/benches/nodeset.inc
 
 Vdd vdd 0 {vdd}
 Iref iref 0 5u
@@ -21,6 +22,10 @@ alterparam rngp = 1
 alterparam manp = man_c54
 alterparam expp = expo_c54
 reset
+op
+let op_x = v(x_core.x) - v(vcm)
+let op_y = v(x_core.y) - v(vcm)
+echo "high 54 $&op_x $&op_y" >> op.txt
 ac dec 100 10k 30meg
 wrdata ac_1m.dat v(vout) v(vin)
 
@@ -29,6 +34,10 @@ alterparam rngp = 0
 alterparam manp = man_c9
 alterparam expp = expo_c9
 reset
+op
+let op_x = v(x_core.x) - v(vcm)
+let op_y = v(x_core.y) - v(vcm)
+echo "low 9 $&op_x $&op_y" >> op.txt
 ac dec 100 100 300k
 wrdata ac_10k.dat v(vout) v(vin)
 
@@ -37,6 +46,10 @@ alterparam rngp = 0
 alterparam manp = man_c0
 alterparam expp = expo_c0
 reset
+op
+let op_x = v(x_core.x) - v(vcm)
+let op_y = v(x_core.y) - v(vcm)
+echo "low 0 $&op_x $&op_y" >> op.txt
 ac dec 100 60 200k
 wrdata ac_bottom.dat v(vout) v(vin)
 
@@ -45,6 +58,10 @@ alterparam rngp = 1
 alterparam manp = man_c63
 alterparam expp = expo_c63
 reset
+op
+let op_x = v(x_core.x) - v(vcm)
+let op_y = v(x_core.y) - v(vcm)
+echo "high 63 $&op_x $&op_y" >> op.txt
 ac dec 100 15k 50meg
 wrdata ac_top.dat v(vout) v(vin)
 .endc

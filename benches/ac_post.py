@@ -2,6 +2,7 @@
 import os
 from pathlib import Path
 
+from thule_biquad.bench import check_operating_points
 from thule_biquad.measure import cutoff, fit_q, read_wrdata
 
 run = Path(os.environ["SIGNOFF_DIR"])
@@ -11,6 +12,8 @@ def response(setting):
     data = read_wrdata(run / f"ac_{setting}.dat")
     return data["frequency"], data["v(vout)"] / data["v(vin)"]
 
+
+print(f"op_mv = {1e3 * check_operating_points(run):.3g}")
 
 results = {}
 for setting in ("1m", "10k", "bottom", "top"):

@@ -3,6 +3,7 @@
 .include $ROOT/cells/biquad_core.spice
 .include $ROOT/rtl/fine_law.inc
 .include $ROOT/benches/setting.inc
+.include $ROOT/benches/nodeset.inc
 .param rngp = 1 manp = man_c54 expp = expo_c54
 
 Vdd vdd 0 pwl(0 0 2u {vdd})
@@ -17,5 +18,13 @@ tran 10n 30u 0 20n
 meas tran idd_avg avg i(Vdd) from=20u to=30u
 let idd_ma = -idd_avg*1e3
 echo "idd_ma = $&idd_ma"
+
+* integrators settled at vcm
+meas tran op_x avg v(x_core.x) from=20u to=30u
+meas tran op_y avg v(x_core.y) from=20u to=30u
+meas tran op_cm avg v(vcm) from=20u to=30u
+let op_dx = op_x - op_cm
+let op_dy = op_y - op_cm
+echo "high 54 $&op_dx $&op_dy" > op.txt
 .endc
 .end

@@ -3,6 +3,7 @@
 .include $ROOT/cells/biquad_core.spice
 .include $ROOT/rtl/fine_law.inc
 .include $ROOT/benches/setting.inc
+.include $ROOT/benches/nodeset.inc
 .param rngp = 1 manp = man_c54 expp = expo_c54
 .param amp = 0.1
 
@@ -18,6 +19,12 @@ Cload vout 0 5p
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
+
+* operating point
+op
+let op_x = v(x_core.x) - v(vcm)
+let op_y = v(x_core.y) - v(vcm)
+echo "high 54 $&op_x $&op_y" > op.txt
 
 * scale the drive for exactly 100 mV peak at vout
 ac lin 1 200k 200k

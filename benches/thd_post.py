@@ -4,9 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
+from thule_biquad.bench import check_operating_points
 from thule_biquad.measure import read_wrdata, thd
 
 run = Path(os.environ["SIGNOFF_DIR"])
+print(f"op_mv = {1e3 * check_operating_points(run):.3g}")
+
 data = read_wrdata(run / "thd.dat")
 time = data["time"]
 vout = data["v(vout)"] - data["v(vcm)"]

@@ -1,6 +1,7 @@
 * whole: power-up, reset, 1 MHz setting written through biquad_ctrl, two tones through 10 kohm
 .option num_threads=1
 .include $ROOT/cells/biquad_core.spice
+.include $ROOT/benches/nodeset.inc
 
 * supply and reference
 Vdd vdd 0 pwl(0 0 2u {vdd})
@@ -47,7 +48,34 @@ a_in [clk rst_n we a1 a0 w6 w5 w4 w3 w2 w1 w0] [d_clk d_rst d_we d_a1 d_a0 d_w6 
 a_ctrl [d_clk d_rst d_we d_a1 d_a0 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
 + [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat] null ctrl
 a_out [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat]
-+ [rng man7 man6 man5 man4 man3 man2 man1 man0 exp2 exp1 exp0 sat] to_analog
++ [rng_q man7_q man6_q man5_q man4_q man3_q man2_q man1_q man0_q exp2_q exp1_q exp0_q sat] to_analog
+
+* control word to the four OTAs as a standard-cell output drives it
+* The bridges are ideal, so each line gets a 2 kohm driver and 30 fF of wire.
+Rrng rng_q rng 2k
+Crng rng 0 30f
+Rman7 man7_q man7 2k
+Cman7 man7 0 30f
+Rman6 man6_q man6 2k
+Cman6 man6 0 30f
+Rman5 man5_q man5 2k
+Cman5 man5 0 30f
+Rman4 man4_q man4 2k
+Cman4 man4 0 30f
+Rman3 man3_q man3 2k
+Cman3 man3 0 30f
+Rman2 man2_q man2 2k
+Cman2 man2 0 30f
+Rman1 man1_q man1 2k
+Cman1 man1 0 30f
+Rman0 man0_q man0 2k
+Cman0 man0 0 30f
+Rexp2 exp2_q exp2 2k
+Cexp2 exp2 0 30f
+Rexp1 exp1_q exp1 2k
+Cexp1 exp1 0 30f
+Rexp0 exp0_q exp0 2k
+Cexp0 exp0 0 30f
 
 * filter, input referred to the vcm pin
 x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 biquad_core
@@ -61,6 +89,6 @@ Cload vout 0 5p
 set wr_singlescale
 set wr_vecnames
 tran 1n 40u 18u 2n
-wrdata whole.dat v(vin) v(vout) v(vcm) v(rng) v(man7) v(man0) v(exp2) v(sat)
+wrdata whole.dat v(vin) v(vout) v(vcm) v(x_core.x) v(x_core.y) v(rng) v(man7) v(man0) v(exp2) v(sat)
 .endc
 .end

@@ -6,10 +6,27 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import trim
 from .measure import MeasurementError, cutoff, read_wrdata
 
 NETLIST_NAMES = ("ota_prog.spice", "bias.spice", "vcm_gen.spice", "buffer.spice", "biquad_core.spice")
 OP_LIMIT = 0.05
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+# The kit's files one by one, as signoff includes them: the .lib call re-reads
+# the whole library on every reset, which made a 128-setting sweep take ten minutes.
+_COMBINED = f"{PDK_ROOT}/sky130A/libs.tech/combined"
+TT_HEADER = "* tt, 1.8 V, 27 C\n" + "".join(f".param {name}\n" for name in (
+    "MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")) + "".join(
+    f".include {_COMBINED}/{name}\n" for name in (
+        "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+        "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+        "continuous/models_bjt.spice", "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice", "corners/tt.spice", "corners/tt/specialized_cells.spice",
+        "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice")) + """.temp 27
+.param vdd = 1.8
+"""
 
 # typical cutoffs that fix the sweep windows
 LOW_10K_CODE = 9
@@ -119,13 +136,30 @@ def select(rng, code):
             "destroy all\n")
 
 
-def check_operating_points(run_folder, limit=OP_LIMIT):
-    """Largest offset of x or y from vcm over the settings of a run, failing beyond limit.
+def ac_lines(rng, code, output, points=100, below=30.0, above=6.0):
+    """Control lines for an .ac sweep around a setting's cutoff, written to output."""
+    fc = nominal_cutoff(rng, code)
+    return (select(rng, code)
+            + f"ac dec {points} {fc / below:.6g} {fc * above:.6g}\n"
+            + f"wrdata {output} v(vout) v(vin)\n")
+
+
+
+def check_offset(label, offset_x, offset_y, limit=OP_LIMIT):
+    """Larger of |x - vcm| and |y - vcm|, failing beyond limit.
 
     A failed operating point becomes ngspice's transient one, which can leave the
     integrators far from vcm. An .ac or .noise linearised there is wrong without
     any error, so such a run must not give figures.
     """
+    offset = max(abs(offset_x), abs(offset_y))
+    if not offset <= limit:
+        raise BenchError(f"{label}: x or y sits {1e3 * offset:.0f} mV from vcm (limit {1e3 * limit:.0f} mV)")
+    return offset
+
+
+def check_operating_points(run_folder, limit=OP_LIMIT):
+    """Worst offset over the settings logged in op.txt as 'range code x-vcm y-vcm'."""
     path = Path(run_folder) / "op.txt"
     if not path.is_file() or not path.read_text().strip():
         raise BenchError(f"{path}: no operating points logged")
@@ -133,25 +167,13 @@ def check_operating_points(run_folder, limit=OP_LIMIT):
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         try:
-            rng, code, offsets = fields[0], int(fields[1]), [float(value) for value in fields[2:4]]
-        except (IndexError, ValueError):
+            if len(fields) != 4:
+                raise ValueError
+            rng, code, offset_x, offset_y = fields[0], int(fields[1]), float(fields[2]), float(fields[3])
+        except ValueError:
             raise BenchError(f"{path}:{number}: not an operating-point row: {line!r}") from None
-        if len(offsets) != 2:
-            raise BenchError(f"{path}:{number}: not an operating-point row: {line!r}")
-        offset = max(abs(value) for value in offsets)
-        if offset > limit:
-            raise BenchError(f"{path}:{number}: {rng} code {code} starts with x or y {1e3 * offset:.0f} mV "
-                             f"from vcm (limit {1e3 * limit:.0f} mV)")
-        worst = max(worst, offset)
+        worst = max(worst, check_offset(f"{path}:{number}: {rng} code {code}", offset_x, offset_y, limit))
     return worst
-
-
-def ac_lines(rng, code, output, points=100, below=30.0, above=6.0):
-    """Control lines for an .ac sweep around a setting's cutoff, written to output."""
-    fc = nominal_cutoff(rng, code)
-    return (select(rng, code)
-            + f"ac dec {points} {fc / below:.6g} {fc * above:.6g}\n"
-            + f"wrdata {output} v(vout) v(vin)\n")
 
 
 def run(deck, run_folder, name):
@@ -170,6 +192,24 @@ def run(deck, run_folder, name):
     if "op.txt" in deck:
         check_operating_points(run_folder)
     return log
+
+
+def sweep_cutoffs(header, netlist, run_folder):
+    """Cutoff of every fine code of both ranges, as {range: [64 cutoffs]}."""
+    control = "".join(ac_lines(rng, code, f"steps_{rng}_{code}.dat") for rng in ("low", "high") for code in range(64))
+    run(filter_deck("steps: cutoff by fine code", header, netlist, control), run_folder, "steps")
+    return {rng: [measured_cutoff(Path(run_folder) / f"steps_{rng}_{code}.dat") for code in range(64)]
+            for rng in ("low", "high")}
+
+
+def ratio_table(cutoffs, corner):
+    """Ratio table of a sweep, each range referenced to its code nearest 100 kHz."""
+    digest = trim.netlist_digest(netlists() + law_files())
+    ranges = {}
+    for rng, values in cutoffs.items():
+        reference = min(range(64), key=lambda code: abs(values[code] / 100e3 - 1))
+        ranges[rng] = trim.range_from_cutoffs(values, reference, corner, digest)
+    return ranges
 
 
 def measured_cutoff(path):

@@ -1,5 +1,4 @@
 """Fine law from ota_prog alone at tt: Gm of every DAC word, then the word for each code."""
-import os
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -7,12 +6,10 @@ from pathlib import Path
 
 from thule_biquad import bench, law
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-HEADER = f"""* tt, 1.8 V, 27 C
-.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd = 1.8
-"""
+# Gm of ota_prog alone that puts the filter's typical cutoff at 1 MHz at code 54.
+# It stands below 2 pi 1 MHz sqrt(C1 C2) of the arrays alone, because the OTAs'
+# and the buffer's capacitance add to both nodes; 133.2 uS gave 1031 kHz.
+ANCHOR_GM = 129.2e-6
 WORKERS = 8
 
 root = bench.root()
@@ -22,7 +19,7 @@ cells = "".join((root / "cells" / f"{name}.spice").read_text() for name in ("ota
 def exponent_gm(folder, exp):
     """Gm of the 128 words of one exponent, in a run folder of its own."""
     folder.mkdir()
-    (folder / "header.spice").write_text(HEADER)
+    (folder / "header.spice").write_text(bench.TT_HEADER)
     (folder / "cells.spice").write_text(cells)
     words = [(man, exp) for man in range(128, 256)]
     deck = bench.ota_deck(f"fine law: Gm of exponent {exp}, high range, tt", folder / "header.spice",
@@ -43,7 +40,7 @@ with open(root / "build" / "law_candidates.csv", "w") as table:
     table.writelines(f"{man},{exp},{gm:.6e}\n" for man, exp, gm in candidates)
 
 try:
-    chosen, worst = law.choose_words(candidates)
+    chosen, worst = law.choose_words(candidates, anchor_gm=ANCHOR_GM)
 except law.LawError as error:
     sys.exit(f"make_law: {error}")
 law.write_law(chosen, root / "rtl" / "fine_law.csv", root / "rtl" / "fine_law.svh", root / "rtl" / "fine_law.inc",
