@@ -14,6 +14,9 @@ Rsrc vcm vin 10k
 Cload vout 0 5p
 
 .control
+* a settled transient, 4 ms, where Newton, gmin and source stepping fail:
+* the default 10 us leaves the integrators far from vcm
+optran 1 1 1 1u 4m 0
 tran 10n 30u 0 20n
 meas tran idd_avg avg i(Vdd) from=20u to=30u
 let idd_ma = -idd_avg*1e3

@@ -86,6 +86,9 @@ Cin vin 0 0.2p
 Cload vout 0 5p
 
 .control
+* a settled transient, 4 ms, where Newton, gmin and source stepping fail:
+* the default 10 us leaves the integrators far from vcm
+optran 1 1 1 1u 4m 0
 set wr_singlescale
 set wr_vecnames
 tran 1n 40u 18u 2n

@@ -113,6 +113,9 @@ Cload vout 0 5p
 .param amp = 0 ftone = 1k
 
 .control
+* a settled transient, 4 ms, where Newton, gmin and source stepping fail:
+* the default 10 us leaves the integrators far from vcm
+optran 1 1 1 1u 4m 0
 set wr_singlescale
 set wr_vecnames
 {control}

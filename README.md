@@ -25,25 +25,20 @@ Every figure below is from the schematic (transistors with junction areas and es
 
 | Figure | Value | Run |
 |---|---|---|
-| gain at 200 kHz, 1 MHz setting written through biquad_ctrl | -0.26 dB | `signoff sim signoff/biquad.toml whole --corner tt` |
-| gain at 5 MHz, same run | -28.4 dB | same run |
-| cutoff at the 1 MHz setting (provisional law) | 1082 kHz | `signoff sim signoff/biquad.toml ac --corner tt` |
-| Q at the 1 MHz setting | 0.698 | same run |
-| Q at the 10 kHz setting | 0.720 | same run |
+| gain at 200 kHz, 1 MHz setting written through biquad_ctrl | -0.25 dB | `signoff sim signoff/biquad.toml whole --corner tt` |
+| gain at 5 MHz, same run | -27.4 dB | same run |
+| cutoff at the 1 MHz setting (high range, code 54) | 1000 kHz | `signoff sim signoff/biquad.toml ac --corner tt` |
+| cutoff at the 10 kHz setting (low range, code 9) | 9.97 kHz | same run |
+| Q at the 1 MHz and 10 kHz settings | 0.700, 0.720 | same run |
+| smallest and largest code step, both ranges | 4.76 %, 7.28 % | `signoff sim signoff/biquad.toml steps --corner tt` |
+| cutoff after trim to 100 kHz, low and high range | -1.08 %, +2.56 % | `signoff sim signoff/biquad.toml trim --corner tt` |
+| cutoff after trim to 10 kHz (low) and 1 MHz (high) | -0.27 %, +0.04 % | same run |
 | buffer phase margin into 5 pF | 74 deg | `signoff sim signoff/biquad.toml buffer --corner tt` |
+| supply current at the 1 MHz setting | 0.406 mA | `signoff sim signoff/biquad.toml idd --corner tt` |
 | control logic bench failures, unknown outputs after reset | 0, 0 | `signoff sim signoff/biquad.toml logic` |
-| control logic after the stock flow: violations, setup and hold slack | 0, 18.9 ns, 0.19 ns | `bash flow/run_flow.sh` |
+| control logic after the stock flow: violations, setup and hold slack | 0, 19.0 ns, 0.21 ns | `bash flow/run_flow.sh` |
 
-The whole `signoff run signoff/biquad.toml` on a fresh clone (schematic, four corners, 20 mismatch samples at tt, 885 s of CI on 8 cores) met 16 of 26 items, among them:
-
-| Row | Worst over the corners |
-|---|---|
-| function_pass, function_stop | -0.33 dB, -26.3 dB (ss_hot) |
-| range_bottom, range_top | 6.04 kHz (ss_cold), 1161 kHz (ss_hot) |
-| q_1mhz, q_10khz | 0.695 (ss_hot), 0.729 (ff_cold) |
-| dr_1mhz | 50.1 dB (ff_cold) |
-| supply_current | 0.450 mA (tt) |
-| buffer_phase_margin | 72.0 deg (ff_cold) |
+The fine law comes from `make law` and the ratio table from `make ratio-table`, both simulations of the schematic at tt.
 
 The rows not yet met, with their figures, are listed in signoff/pending, which CI prints.
 

@@ -1,0 +1,17 @@
+# Fine law from ota_prog alone
+
+`make law` measures the Gm of ota_prog alone at tt, in the high range, for all 1024 DAC words (mantissa 128 to 255, exponent 0 to 7), and picks for each fine code the word nearest a geometric series of ratio 1.052 anchored at code 54. Eight ngspice runs, one for each exponent, take about two minutes on 8 cores.
+
+## Failure: the OTA's output loaded the common-mode divider
+
+The first bench tied the OTA's output to vcm through a zero-volt source, to read its short-circuit current. At the high words that current is tens of microamps of DC, the systematic offset current of the output stage, and it flowed into the divider of vcm_gen. vcm fell by about 80 mV, the tail DAC lost drain voltage, and the Gm flattened at 150 uS, so the top codes of the law had no word to pick.
+
+Fix: the output goes to its own source at 0.68 vdd, as in the filter where the integrating capacitor carries no DC. The largest Gm is now 237 uS.
+
+## Failure: the anchor from the arrays alone put the 1 MHz setting high
+
+The first anchor was the Gm that gives 1 MHz with C1 and C2 of the MIM arrays alone, 133.2 uS. The filter then gave 1031 kHz at code 54 at tt, because the OTAs' own capacitance, the buffer's input and the wire loads add to both nodes. The anchor Gm is now 129.2 uS, and the typical sweep gives 1000 kHz at code 54 and 9.97 kHz at code 9 (`make ratio-table`, schematic, tt).
+
+## Failure: the kit's library call made sweeps slow
+
+A deck that includes the kit through its `.lib` call re-reads the whole model library on every `reset`. The 128-setting sweep of `make ratio-table` took ten minutes that way. The scripts now include the kit's files one by one, in the same order as the sign-off command's header, and the sweep takes about a minute and a half.
