@@ -2,31 +2,42 @@
 
 .subckt buffer inp inn out ibias vdd vss
 
-* bias mirror, 5 uA in, long for matching
-xmb  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt  tail  ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-xmsf gate  ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpb pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias mirror, 5 uA in
+* Long for matching and wide for a low saturation voltage, which the tail and
+* the follower sink need at ss_cold.
+xmb  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt  tail  ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xmsf gate  ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpb pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, 5 uA a side in weak inversion, sets GBW with cc
-xm1 d1   inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2 out1 inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input pair, 5 uA a side
+* Gate area sets the flicker noise of the buffer. The pair loads node y with
+* about 0.25 pF, and L = 4 raises Vgs, which keeps xm2 saturated at ff_cold.
+xm1 d1   inn tail vss sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xm2 out1 inp tail vss sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * load mirror
 * The follower xmf holds d1 one Vgs above the mirror gates. A plain diode leaves
 * d1 near 0.46 V at ss_cold and puts xm1 in triode at the top of the swing.
-xm3 d1   gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4 out1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The load's flicker at the input falls as 1/L^2, so L is long. W/L near 1 keeps
+* the gate high enough for xmsf at ss_cold.
+xm3 d1   gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 out1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf vdd  d1   gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* The local loop through xmf and xm3 crosses over near 80 MHz with under 20
+* degrees of margin, because the mirror gates add a pole there. This capacitor
+* brings the crossover down to about 13 MHz.
+xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
+
 * second stage, 80 uA
-* NMOS so that out1 sits one Vgs up. Moderate inversion keeps that Vgs high enough
-* for xm2 at the ff_cold peak while gm stays well above the 5 pF pole.
-xm6 out   out1  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS so that out1 sits one Vgs up. W = 6 keeps that Vgs high enough for xm2
+* at the ff_cold peak while gm stays well above the 5 pF pole.
+xm6 out   out1  vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 out   pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
 
-* Miller compensation, 1.2 pF with a zero resistor of about 2 kohm
-xrz out1 mid vss sky130_fd_pr__res_high_po w=0.35 l=3
-xcc mid  out sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=1 m=1
+* Miller compensation, 1.8 pF with a zero resistor of about 11 kohm
+xrz out1 mid vss sky130_fd_pr__res_high_po w=0.35 l=10
+xcc mid  out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 .ends buffer
