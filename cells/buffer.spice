@@ -11,8 +11,9 @@ xmsf gate  ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xmpb pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair, 5 uA a side
-* Gate area sets the flicker noise of the buffer. The pair loads node y with
-* about 0.25 pF, and L = 4 raises Vgs, which keeps xm2 saturated at ff_cold.
+* Gate area sets the flicker noise of the buffer and loads node y with about
+* 0.25 pF. For a given area the long channel keeps Vgs up, which xm2 needs at
+* the ff_cold peak.
 xm1 d1   inn tail vss sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 xm2 out1 inp tail vss sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
@@ -25,9 +26,9 @@ xm3 d1   gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 xm4 out1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf vdd  d1   gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* The local loop through xmf and xm3 crosses over near 80 MHz with under 20
+* The local loop through xmf and xm3 crosses over at 60 to 90 MHz with under 20
 * degrees of margin, because the mirror gates add a pole there. This capacitor
-* brings the crossover down to about 13 MHz.
+* brings the crossover down to 10 to 17 MHz.
 xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
 
 * second stage, 80 uA
