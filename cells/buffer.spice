@@ -20,8 +20,8 @@ xm2 out1 inp tail vss sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.5
 * load mirror
 * The follower xmf holds d1 one Vgs above the mirror gates. A plain diode leaves
 * d1 near 0.46 V at ss_cold and puts xm1 in triode at the top of the swing.
-* The load's flicker at the input falls as 1/L^2, so L is long. W/L near 1 keeps
-* the gate high enough for xmsf at ss_cold.
+* At a given current the load's flicker at the input falls as 1/L^2, so L is
+* long. W/L near 1 keeps the gate high enough for xmsf at ss_cold.
 xm3 d1   gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 out1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf vdd  d1   gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -33,7 +33,7 @@ xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
 
 * second stage, 80 uA
 * NMOS so that out1 sits one Vgs up. W = 6 keeps that Vgs high enough for xm2
-* at the ff_cold peak while gm stays well above the 5 pF pole.
+* at the ff_cold peak while gm keeps the 5 pF pole above the crossover.
 xm6 out   out1  vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 out   pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
