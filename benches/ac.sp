@@ -67,5 +67,27 @@ let op_y = v(x_core.y) - v(vcm)
 echo "high 63 $&op_x $&op_y" >> op.txt
 ac dec 100 15k 50meg
 wrdata ac_top.dat v(vout) v(vin)
+* reference codes of the ratio table, untrimmed
+alterparam rngp = 0
+alterparam manp = man_c55
+alterparam expp = expo_c55
+reset
+op
+let op_x = v(x_core.x) - v(vcm)
+let op_y = v(x_core.y) - v(vcm)
+echo "low 55 $&op_x $&op_y" >> op.txt
+ac dec 100 3k 600k
+wrdata ac_ref_low.dat v(vout) v(vin)
+
+alterparam rngp = 1
+alterparam manp = man_c8
+alterparam expp = expo_c8
+reset
+op
+let op_x = v(x_core.x) - v(vcm)
+let op_y = v(x_core.y) - v(vcm)
+echo "high 8 $&op_x $&op_y" >> op.txt
+ac dec 100 3k 600k
+wrdata ac_ref_high.dat v(vout) v(vin)
 .endc
 .end

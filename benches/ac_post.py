@@ -16,7 +16,7 @@ def response(setting):
 print(f"op_mv = {1e3 * check_operating_points(run):.3g}")
 
 results = {}
-for setting in ("1m", "10k", "bottom", "top"):
+for setting in ("1m", "10k", "bottom", "top", "ref_low", "ref_high"):
     freq, h = response(setting)
     results[setting] = (freq, h, cutoff(freq, h))
 
@@ -24,6 +24,8 @@ print(f"fc_bottom_khz = {results['bottom'][2] / 1e3:.5g}")
 print(f"fc_top_khz = {results['top'][2] / 1e3:.5g}")
 print(f"fc_1m_khz = {results['1m'][2] / 1e3:.5g}")
 print(f"fc_10k_khz = {results['10k'][2] / 1e3:.5g}")
+print(f"fc_ref_low_khz = {results['ref_low'][2] / 1e3:.5g}")
+print(f"fc_ref_high_khz = {results['ref_high'][2] / 1e3:.5g}")
 for setting in ("1m", "10k"):
     freq, h, fc = results[setting]
     fit = fit_q(freq, h, fc)

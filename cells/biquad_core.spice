@@ -3,10 +3,10 @@
 .subckt biquad_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd vss
 
 * loop
-x_in   vin vcm x iota0 rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd vss ota_prog
-x_int1 vcm y   x iota1 rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd vss ota_prog
-x_int2 x   vcm y iota2 rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd vss ota_prog
-x_damp vcm y   y iota3 rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd vss ota_prog
+x_in   vin vcm x vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
+x_int1 vcm y   x vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
+x_int2 x   vcm y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
+x_damp vcm y   y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
 
 * integrating capacitors, 20 um units (0.81 pF at tt)
 * C1 takes twice the units of C2, so Q = sqrt(C2/C1) tracks over process
@@ -14,7 +14,7 @@ xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=36 m=36
 xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=18 m=18
 
 * support blocks
-x_bias iref iota0 iota1 iota2 iota3 ibuf vdd vss bias
+x_bias iref vbt exp0 exp1 exp2 ibuf vdd vss bias
 x_vcm  vcm vdd vss vcm_gen
 x_buf  y vout vout ibuf vdd vss buffer
 
@@ -23,4 +23,5 @@ cw_x    x    vss 60f
 cw_y    y    vss 60f
 cw_vcm  vcm  vss 80f
 cw_vout vout vss 30f
+cw_vbt  vbt  vss 100f
 .ends biquad_core

@@ -238,15 +238,12 @@ def ota_deck(title, header, netlist, control):
 
 Vdd vdd 0 {{vdd}}
 Iref iref 0 5u
-x_bias iref ibias iota1 iota2 iota3 ibuf vdd 0 bias
+x_bias iref vbt exp0 exp1 exp2 ibuf vdd 0 bias
 x_vcm vcm vdd 0 vcm_gen
-x_ota inp vcm out ibias rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 ota_prog
+x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
 Vin inp vcm dc 0 ac 1
 Vout out 0 {{0.68*vdd}}
-Vunused1 iota1 0 0.7
-Vunused2 iota2 0 0.7
-Vunused3 iota3 0 0.7
-Vunused4 ibuf 0 0.7
+Vunused ibuf 0 0.7
 
 .control
 set wr_singlescale

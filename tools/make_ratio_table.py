@@ -24,5 +24,8 @@ trim.write_table(root / "data" / "ratio_table.json", ranges,
 for rng in ("low", "high"):
     reference = ranges[rng].reference_code
     print(f"{rng}: reference code {reference} at {cutoffs[rng][reference] / 1e3:.4g} kHz")
+for rng, target in (("high", 1e6), ("low", 1e4)):
+    nearest = min(range(64), key=lambda code: abs(cutoffs[rng][code] / target - 1))
+    print(f"{rng} code nearest {target / 1e3:g} kHz: {nearest}")
 print(f"1 MHz setting (high, code {bench.HIGH_1M_CODE}): {cutoffs['high'][bench.HIGH_1M_CODE] / 1e3:.4g} kHz")
 print(f"10 kHz setting (low, code {bench.LOW_10K_CODE}): {cutoffs['low'][bench.LOW_10K_CODE] / 1e3:.4g} kHz")

@@ -19,13 +19,15 @@ Vexp0 exp0 0 {vdd*(floor(expo/1)-2*floor(expo/2))}
 Vexp1 exp1 0 {vdd*(floor(expo/2)-2*floor(expo/4))}
 Vexp2 exp2 0 {vdd*(floor(expo/4)-2*floor(expo/8))}
 
-* bias current and common mode from their own supply, so i(Vdd) is the OTA alone
-Ibias vaux ibias 1u
+* exponent reference and common mode from their own supply, so i(Vdd) is the OTA alone
+Iref iref 0 5u
+x_bias iref vbt exp0 exp1 exp2 ibuf vaux 0 bias
+Vbuf ibuf 0 0.7
 x_vcm vcm vaux 0 vcm_gen
 
 * inputs at vcm, output held at 0.68 vdd
 Vin inp vcm dc 0 ac 1
-x_ota inp vcm out ibias rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 ota_prog
+x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
 Vout out 0 {0.68*vdd}
 
 .control
