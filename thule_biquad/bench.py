@@ -29,7 +29,7 @@ TT_HEADER = "* tt, 1.8 V, 27 C\n" + "".join(f".param {name}\n" for name in (
 """
 
 # typical cutoffs that fix the sweep windows
-LOW_10K_CODE = 9
+LOW_10K_CODE = 8
 HIGH_1M_CODE = 54
 STEP = 1.052
 

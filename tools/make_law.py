@@ -9,7 +9,7 @@ from thule_biquad import bench, law
 # Gm of ota_prog alone that puts the filter's typical cutoff at 1 MHz at code 54.
 # It stands below 2 pi 1 MHz sqrt(C1 C2) of the arrays alone, because the OTAs'
 # and the buffer's capacitance add to both nodes; 133.2 uS gave 1031 kHz.
-ANCHOR_GM = 128.0e-6
+ANCHOR_GM = 130.1e-6
 WORKERS = 8
 
 root = bench.root()
