@@ -9,7 +9,8 @@ x_int2 x   vcm y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_pro
 x_damp vcm y   y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
 
 * integrating capacitors, 20 um units (0.81 pF at tt)
-* C1 takes twice the units of C2, so Q = sqrt(C2/C1) tracks over process
+* Q = sqrt(C2/C1) tracks over process. C1 takes one unit more than twice C2
+* to make up for the excess phase of the OTAs.
 xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=37 m=37
 xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=18 m=18
 
