@@ -74,3 +74,49 @@ The plan was reviewed before design work, and the findings below were fixed in t
      - serious
      - the trim procedure runs once for each target from the one measured cutoff, and the trim bench trims to 100 kHz in both ranges, 10 kHz in the low range and 1 MHz in the high range
      - pytest case for the 2.4 % part, passing. Trim bench rows at every corner not run yet
+
+A second review was made of the first filter that ran end to end. Its findings are below, with the run that shows each one mended. Figures are from the schematic in `signoff run signoff/biquad.toml` unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - input sides of mirrors 1 and 2 in triode in the low range (32 mV at ss_hot), mirror 1 gain 1.48, paths 1.67 apart
+     - fatal
+     - follower sinks on the tail gate vbt so the level shift tracks the current density, cascoded mirror 3 (doc/notes/ota_mirrors.md)
+     - input sides keep at least 0.20 V at every corner and word; paths agree within 0.7 % at the 1 MHz word (ota_prog alone). The top high-range word at ss_cold still differs by about 5 %
+   * - dr_10khz 26.1 to 36.9 dB, swing capped by second harmonic, flicker-led noise
+     - serious
+     - mirror fix, larger mirror 3 and buffer input pair (doc/notes/buffer_noise.md)
+     - dr_10khz 50.0 to 50.4 dB over the corners, met without the 53 dB aim
+   * - thd -32.7 dBc at ss_cold
+     - serious
+     - pair W/L 3 on 1.5 times the tail current, short tail units for less second harmonic from the common-mode swing
+     - thd -44.9 dBc tt, -40.1 dBc ss_cold, met without the -43 dBc aim at ss_cold
+   * - Q over mismatch, worst 0.603, from per-OTA DAC chains and bias branches
+     - serious
+     - exponent chain moved into bias and shared by the four OTAs
+     - 20 samples: 0.692 to 0.721 at 1 MHz, 0.717 to 0.775 at 10 kHz, met; the 10 kHz setting is outside the 7 % aim by 0.3 %
+   * - unsettled operating point (x 0.77 V below vcm at ss_cold)
+     - serious
+     - nodeset, 4 ms fallback transient, and every bench fails when x or y is more than 50 mV from vcm (doc/notes/operating_point.md)
+     - tests/test_bench.py, and op_mv of every bench, 37 mV worst (ac, ss_cold, top code)
+   * - benches simulated the installed package's cells
+     - serious
+     - project root from the working folder
+     - bench.root() refuses a folder without cells/biquad_core.spice
+   * - make ratio-table copied a failed run's file
+     - serious
+     - the table is built by tools/make_ratio_table.py, which exits on any failed simulation
+     - ratio_table_reference 0 and ratio_table_drift 0.018 % at tt
+   * - logic outputs drove the OTAs without driver resistance
+     - minor
+     - 2 kohm and 30 fF from each logic output
+     - function rows at every corner, -0.17 dB worst pass-band gain
+   * - level-shift loops of ota_prog never shown stable
+     - serious
+     - 30 um MIM from each pair drain to its mirror gates, wider range switches (doc/notes/ota_mirrors.md)
+     - ota_step_overshoot 3.6 to 7.4 % over the corners, limit 15 %

@@ -21,26 +21,36 @@ thule-biquad is a digitally programmable second-order gm-C Butterworth lowpass (
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), from the run named beside it. No figure here comes from an extracted layout or the model, which do not exist yet.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads). None comes from an extracted layout or the model, which do not exist yet. The corner figures are from one `signoff run signoff/biquad.toml` (four corners, 20 mismatch samples at tt), and the tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
-| Figure | Value | Run |
-|---|---|---|
-| gain at 200 kHz, 1 MHz setting written through biquad_ctrl | -0.25 dB | `signoff sim signoff/biquad.toml whole --corner tt` |
-| gain at 5 MHz, same run | -27.4 dB | same run |
-| cutoff at the 1 MHz setting (high range, code 54) | 1000 kHz | `signoff sim signoff/biquad.toml ac --corner tt` |
-| cutoff at the 10 kHz setting (low range, code 9) | 9.97 kHz | same run |
-| Q at the 1 MHz and 10 kHz settings | 0.700, 0.720 | same run |
-| smallest and largest code step, both ranges | 4.76 %, 7.28 % | `signoff sim signoff/biquad.toml steps --corner tt` |
-| cutoff after trim to 100 kHz, low and high range | -1.08 %, +2.56 % | `signoff sim signoff/biquad.toml trim --corner tt` |
-| cutoff after trim to 10 kHz (low) and 1 MHz (high) | -0.27 %, +0.04 % | same run |
-| buffer phase margin into 5 pF | 74 deg | `signoff sim signoff/biquad.toml buffer --corner tt` |
-| supply current at the 1 MHz setting | 0.406 mA | `signoff sim signoff/biquad.toml idd --corner tt` |
-| control logic bench failures, unknown outputs after reset | 0, 0 | `signoff sim signoff/biquad.toml logic` |
-| control logic after the stock flow: violations, setup and hold slack | 0, 19.0 ns, 0.21 ns | `bash flow/run_flow.sh` |
+| Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
+|---|---|---|---|---|---|
+| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.10 | -0.17 | -0.08 | -0.08 | whole |
+| gain at 5 MHz, same run (dB) | -24.9 | -24.7 | -26.4 | -26.1 | whole |
+| cutoff of the lowest and highest code (kHz) | 6.57, 1535 | 4.96, 1130 | 9.06, 2247 | 6.37, 1544 | ac |
+| Q at the 1 MHz and 10 kHz settings | 0.708, 0.739 | 0.708, 0.736 | 0.708, 0.742 | 0.715, 0.733 | ac |
+| smallest and largest code step (%) | 4.26, 5.67 | 4.07, 5.70 | 4.14, 5.71 | 4.31, 5.76 | steps |
+| cutoff after trim to 100 kHz, low and high range (%) | see trim | | | | trim |
+| THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -44.9 | -44.7 | -44.1 | -40.1 | thd |
+| dynamic range at the 1 MHz and 10 kHz settings (dB) | 54.9, 50.4 | 54.8, 50.4 | 54.8, 50.4 | 54.1, 50.0 | dr |
+| step overshoot of ota_prog, worst of four codes (%) | 4.6 | 3.6 | 6.1 | 7.4 | ota_step |
+| buffer phase margin into 5 pF (deg) | 79 | 84 | 74 | 87 | buffer |
+| supply current at the 1 MHz setting (mA) | 0.497 | | | | idd |
 
-The fine law comes from `make law` and the ratio table from `make ratio-table`, both simulations of the schematic at tt.
+Over 20 mismatch samples at tt, Q spans 0.692 to 0.721 at the 1 MHz setting and 0.717 to 0.775 at the 10 kHz setting, and the smallest code step is 2.39 %. The control logic's bench has 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.9 ns of setup slack and 0.15 ns of hold slack.
 
-The rows not yet met, with their figures, are listed in signoff/pending, which CI prints.
+### Untrimmed cutoff spread
+
+The cutoff at a fixed code moves with process, supply and temperature, and the trim takes it out. The ac bench prints the cutoff at the two named settings and at the ratio table's reference codes (schematic).
+
+| Setting | tt | ss_hot | ff_cold | ss_cold | Spread |
+|---|---|---|---|---|---|
+| 1 MHz setting (high, code 54), kHz | 1001 | 758 | 1415 | 1005 | -24 % to +41 % |
+| 10 kHz setting (low, code 8), kHz | 9.81 | 7.43 | 13.46 | 9.49 | -24 % to +37 % |
+| high-range reference (code 7), kHz | 98.4 | 73.8 | 136.3 | 95.2 | -25 % to +38 % |
+| low-range reference (code 54), kHz | 97.6 | 74.6 | 136.5 | 98.6 | -24 % to +40 % |
+
+The fine law comes from `make law` and the ratio table from `make ratio-table`, both simulations of the schematic at tt. The rows not yet met, and the parts not yet built, are listed in signoff/pending, which CI prints.
 
 ## Tools and set-up
 

@@ -1,0 +1,25 @@
+# Margins against the aims
+
+The rows below are met at every corner and over the 20 mismatch samples on the schematic, but without the margin aimed for (thd at most -43 dBc, dynamic range at least 53 dB, Q within 7 %). Each was worked on as follows.
+
+| Row | Aim | Worst now | Where |
+|---|---|---|---|
+| thd | -43 dBc | -40.1 dBc | ss_cold |
+| dr_10khz | 53 dB | 50.0 dB | ss_cold |
+| q_10khz_mismatch | 0.657 to 0.757 | 0.775 | tt, one of 20 samples |
+
+## THD at ss_cold
+
+1. The first filter gave -32.7 dBc at ss_cold with mirrors in triode. Mending the mirrors and the operating point left -36.1 dBc (pair W/L 3, full run).
+2. With ota_prog alone at 100 mV peak, the second harmonic came from the common-mode half of the single-ended drive, through the tails' output resistance. An ideal tail took it from -44 to -56 dBc, while tying the pair's bodies to their sources changed nothing. Tail units of 16/8 gave -50.8 dBc but would take 65000 um² per OTA, and 2/1 units gave -49.6 dBc on a fifth of the area of 4/2, so 2/1 stayed.
+3. Raising vcm from 0.68 to 0.72 vdd gained about 1 dB at ss_cold with ota_prog alone, and was not taken, because the buffer's input stage has only 54 mV of margin at ff_cold.
+
+The third harmonic at ss_cold now leads. It falls only with more overdrive, which at a fixed Gm costs tail current, and the supply is at 0.497 of 0.6 mA at tt.
+
+## Dynamic range at the 10 kHz setting
+
+The in-band noise is 62 to 73 uV over the corners and the 1%-THD swing 55 to 68 mVpp. With the mirrors mended the swing is set by the pair's third harmonic in weak inversion. Only a larger linear range at that setting, which means more tail current there, or less flicker from mirror 3 and the pair, would add margin.
+
+## Q at the 10 kHz setting over mismatch
+
+The nominal Q is 0.739 at tt, 4.5 % above 0.707, because mirror 3 adds about 2 degrees of phase lag at that setting. C1 was raised from 36 to 37 units to centre the 1 MHz setting, which leaves the 10 kHz setting high. A smaller mirror 3 cut the lag to 0.6 degrees but gave mirror 2 no drain voltage at ss_cold.
