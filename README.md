@@ -30,7 +30,8 @@ Every figure below is from the schematic (transistors with junction areas and es
 | cutoff of the lowest and highest code (kHz) | 6.57, 1535 | 4.96, 1130 | 9.06, 2247 | 6.37, 1544 | ac |
 | Q at the 1 MHz and 10 kHz settings | 0.708, 0.739 | 0.708, 0.736 | 0.708, 0.742 | 0.715, 0.733 | ac |
 | smallest and largest code step (%) | 4.26, 5.67 | 4.07, 5.70 | 4.14, 5.71 | 4.31, 5.76 | steps |
-| cutoff after trim to 100 kHz, low and high range (%) | see trim | | | | trim |
+| cutoff after trim to 100 kHz, low and high range (%) | -2.40, -1.57 | -0.94, -0.35 | -0.06, +0.87 | -1.45, +0.04 | trim |
+| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | -1.93, +0.06 | +0.71, -1.26 | -0.37, -0.79 | -5.07, +5.08 | trim |
 | THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -44.9 | -44.7 | -44.1 | -40.1 | thd |
 | dynamic range at the 1 MHz and 10 kHz settings (dB) | 54.9, 50.4 | 54.8, 50.4 | 54.8, 50.4 | 54.1, 50.0 | dr |
 | step overshoot of ota_prog, worst of four codes (%) | 4.6 | 3.6 | 6.1 | 7.4 | ota_step |

@@ -11,7 +11,7 @@ The rows below are met at every corner and over the 20 mismatch samples on the s
 ## THD at ss_cold
 
 1. The first filter gave -32.7 dBc at ss_cold with mirrors in triode. Mending the mirrors and the operating point left -36.1 dBc (pair W/L 3, full run).
-2. With ota_prog alone at 100 mV peak, the second harmonic came from the common-mode half of the single-ended drive, through the tails' output resistance. An ideal tail took it from -44 to -56 dBc, while tying the pair's bodies to their sources changed nothing. Tail units of 16/8 gave -50.8 dBc but would take 65000 um² per OTA, and 2/1 units gave -49.6 dBc on a fifth of the area of 4/2, so 2/1 stayed.
+2. With ota_prog alone at 100 mV peak, the second harmonic came from the common-mode half of the single-ended drive, through the tails' output resistance. An ideal tail took it from -43 to -56 dBc, while tying the pair's bodies to their sources changed nothing. Tail units of 16/8 gave -50.8 dBc but would take 65000 um² per OTA, and 2/1 units gave -49.6 dBc on a quarter of the area of 4/2, so 2/1 stayed.
 3. Raising vcm from 0.68 to 0.72 vdd gained about 1 dB at ss_cold with ota_prog alone, and was not taken, because the buffer's input stage has only 54 mV of margin at ff_cold.
 
 The third harmonic at ss_cold now leads. It falls only with more overdrive, which at a fixed Gm costs tail current, and the supply is at 0.497 of 0.6 mA at tt.
