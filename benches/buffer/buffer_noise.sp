@@ -3,13 +3,12 @@
 
 Vdd vdd 0 {vdd}
 Iref iref 0 5u
-x_bias iref iota0 iota1 iota2 iota3 ibuf vdd 0 bias
+x_bias iref vbt exp0 exp1 exp2 ibuf vdd 0 bias
+Vexp0 exp0 0 {vdd}
+Vexp1 exp1 0 0
+Vexp2 exp2 0 {vdd}
 
 * OTA bias outputs loaded as in the filter
-xd0 iota0 iota0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1 iota1 iota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2 iota2 iota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3 iota3 iota3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ideal source at 0.68 vdd on the input
 Vin in 0 dc {0.68*vdd} ac 1
