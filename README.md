@@ -7,13 +7,13 @@ thule-biquad is a digitally programmable second-order gm-C Butterworth lowpass (
            ▲      │C1               │C2
            └──── x_int1 ◄───────────┤
                         x_damp ◄────┘
- biquad_ctrl (registers, trim, fine law) ──► rng, man[7:0], exp[2:0] of all four ota_prog
+ biquad_ctrl (registers, trim, fine law) ──► rng, man[7:0] of all four ota_prog, exp[2:0] of bias ──► vbt
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| ota_prog | cells/ota_prog.spice | Krummenacher pair, level-shifted mirrors 1 and 2, mirror 3, range switch, tail DAC |
-| bias | cells/bias.spice | 1 uA to each OTA and 5 uA to the buffer from IREF = 5 uA |
+| ota_prog | cells/ota_prog.spice | Krummenacher pair, level-shifted mirrors 1 and 2, cascoded mirror 3, range switch, mantissa tail DAC on vbt |
+| bias | cells/bias.spice | exponent reference of the tail DAC (vbt), shared by the four OTAs, and 5 uA to the buffer, from IREF = 5 uA |
 | vcm_gen | cells/vcm_gen.spice | vcm = 0.68 vdd from res_high_po, MIM decoupled |
 | buffer | cells/buffer.spice | two-stage Miller buffer, level-shifted load, NMOS second stage |
 | biquad_core | cells/biquad_core.spice | the filter, included by the decks |
