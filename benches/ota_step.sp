@@ -17,75 +17,25 @@ Vout out 0 {0.68*vdd}
 
 .control
 let worst = 0
-
-* high bottom
-alterparam rngp = 1
-alterparam manp = man_c0
-alterparam expp = expo_c0
-reset
-tran 5n 60u 0 20n
-meas tran i_before avg i(Vout) from=3u to=5u
-meas tran i_after avg i(Vout) from=50u to=60u
-let settled = (i(Vout) - i_before)/(i_after - i_before)
-meas tran peak max settled from=5u to=60u
-let overshoot = 100*(peak - 1)
-echo "overshoot_high_bottom_pct = $&overshoot"
-if overshoot > worst
-  let worst = overshoot
+foreach rng 1 0
+  foreach code 0 63
+    alterparam rngp = $rng
+    alterparam manp = man_c$code
+    alterparam expp = expo_c$code
+    reset
+    tran 5n 60u 0 20n
+    meas tran i_before avg i(Vout) from=3u to=5u
+    meas tran i_after avg i(Vout) from=50u to=60u
+    let settled = (i(Vout) - i_before)/(i_after - i_before)
+    meas tran peak max settled from=5u to=60u
+    let overshoot = 100*(peak - 1)
+    echo "range bit $rng, code $code: overshoot $&overshoot %"
+    if overshoot > worst
+      let worst = overshoot
+    end
+    destroy all
+  end
 end
-destroy all
-
-* high top
-alterparam rngp = 1
-alterparam manp = man_c63
-alterparam expp = expo_c63
-reset
-tran 5n 60u 0 20n
-meas tran i_before avg i(Vout) from=3u to=5u
-meas tran i_after avg i(Vout) from=50u to=60u
-let settled = (i(Vout) - i_before)/(i_after - i_before)
-meas tran peak max settled from=5u to=60u
-let overshoot = 100*(peak - 1)
-echo "overshoot_high_top_pct = $&overshoot"
-if overshoot > worst
-  let worst = overshoot
-end
-destroy all
-
-* low bottom
-alterparam rngp = 0
-alterparam manp = man_c0
-alterparam expp = expo_c0
-reset
-tran 5n 60u 0 20n
-meas tran i_before avg i(Vout) from=3u to=5u
-meas tran i_after avg i(Vout) from=50u to=60u
-let settled = (i(Vout) - i_before)/(i_after - i_before)
-meas tran peak max settled from=5u to=60u
-let overshoot = 100*(peak - 1)
-echo "overshoot_low_bottom_pct = $&overshoot"
-if overshoot > worst
-  let worst = overshoot
-end
-destroy all
-
-* low top
-alterparam rngp = 0
-alterparam manp = man_c63
-alterparam expp = expo_c63
-reset
-tran 5n 60u 0 20n
-meas tran i_before avg i(Vout) from=3u to=5u
-meas tran i_after avg i(Vout) from=50u to=60u
-let settled = (i(Vout) - i_before)/(i_after - i_before)
-meas tran peak max settled from=5u to=60u
-let overshoot = 100*(peak - 1)
-echo "overshoot_low_top_pct = $&overshoot"
-if overshoot > worst
-  let worst = overshoot
-end
-destroy all
-
 echo "overshoot_pct = $&worst"
 .endc
 .end

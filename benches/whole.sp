@@ -52,30 +52,22 @@ a_out [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat]
 
 * control word to the four OTAs as a standard-cell output drives it
 * The bridges are ideal, so each line gets a 2 kohm driver and 30 fF of wire.
-Rrng rng_q rng 2k
-Crng rng 0 30f
-Rman7 man7_q man7 2k
-Cman7 man7 0 30f
-Rman6 man6_q man6 2k
-Cman6 man6 0 30f
-Rman5 man5_q man5 2k
-Cman5 man5 0 30f
-Rman4 man4_q man4 2k
-Cman4 man4 0 30f
-Rman3 man3_q man3 2k
-Cman3 man3 0 30f
-Rman2 man2_q man2 2k
-Cman2 man2 0 30f
-Rman1 man1_q man1 2k
-Cman1 man1 0 30f
-Rman0 man0_q man0 2k
-Cman0 man0 0 30f
-Rexp2 exp2_q exp2 2k
-Cexp2 exp2 0 30f
-Rexp1 exp1_q exp1 2k
-Cexp1 exp1 0 30f
-Rexp0 exp0_q exp0 2k
-Cexp0 exp0 0 30f
+.subckt logic_line q line
+Rdrive q line 2k
+Cwire line 0 30f
+.ends logic_line
+x_rng  rng_q  rng  logic_line
+x_man7 man7_q man7 logic_line
+x_man6 man6_q man6 logic_line
+x_man5 man5_q man5 logic_line
+x_man4 man4_q man4 logic_line
+x_man3 man3_q man3 logic_line
+x_man2 man2_q man2 logic_line
+x_man1 man1_q man1 logic_line
+x_man0 man0_q man0 logic_line
+x_exp2 exp2_q exp2 logic_line
+x_exp1 exp1_q exp1 logic_line
+x_exp0 exp0_q exp0 logic_line
 
 * filter, input referred to the vcm pin
 x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 biquad_core

@@ -115,7 +115,7 @@ A second review was made of the first filter that ran end to end. Its findings a
    * - logic outputs drove the OTAs without driver resistance
      - minor
      - 2 kohm and 30 fF from each logic output
-     - function rows at every corner, -0.17 dB worst pass-band gain
+     - function rows at every corner, -0.18 dB worst pass-band gain
    * - level-shift loops of ota_prog never shown stable
      - serious
      - 30 um MIM from each pair drain to its mirror gates, wider range switches (doc/notes/ota_mirrors.md)

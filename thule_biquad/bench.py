@@ -147,7 +147,6 @@ def ac_lines(rng, code, output, points=100, below=30.0, above=6.0):
             + f"wrdata {output} v(vout) v(vin)\n")
 
 
-
 def check_offset(label, offset_x, offset_y, limit=OP_LIMIT):
     """Larger of |x - vcm| and |y - vcm|, failing beyond limit.
 
@@ -205,14 +204,28 @@ def sweep_cutoffs(header, netlist, run_folder):
             for rng in ("low", "high")}
 
 
+def nearest_code(cutoffs, target):
+    """Fine code whose cutoff is nearest target."""
+    return min(range(len(cutoffs)), key=lambda code: abs(cutoffs[code] / target - 1))
+
+
 def ratio_table(cutoffs, corner):
     """Ratio table of a sweep, each range referenced to its code nearest 100 kHz."""
     digest = trim.netlist_digest(netlists() + law_files())
-    ranges = {}
-    for rng, values in cutoffs.items():
-        reference = min(range(64), key=lambda code: abs(values[code] / 100e3 - 1))
-        ranges[rng] = trim.range_from_cutoffs(values, reference, corner, digest)
-    return ranges
+    return {rng: trim.range_from_cutoffs(values, nearest_code(values, 100e3), corner, digest)
+            for rng, values in cutoffs.items()}
+
+
+def typical_folder(folder, cells):
+    """Header and cell netlists of a typical run outside signoff, written into folder.
+
+    Returns the paths of the two files, for filter_deck or ota_deck.
+    """
+    folder = Path(folder)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(TT_HEADER)
+    netlist.write_text("".join((root() / "cells" / f"{name}.spice").read_text() for name in cells))
+    return header, netlist
 
 
 def measured_cutoff(path):

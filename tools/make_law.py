@@ -7,23 +7,21 @@ from pathlib import Path
 from thule_biquad import bench, law
 
 # Gm of ota_prog alone that puts the filter's typical cutoff at 1 MHz at code 54.
-# It stands below 2 pi 1 MHz sqrt(C1 C2) of the arrays alone, because the OTAs'
-# and the buffer's capacitance add to both nodes; 133.2 uS gave 1031 kHz.
+# It is set from the typical sweep of make ratio-table, not from C1 and C2 alone,
+# because the OTAs' capacitance and excess phase move the cutoff by a few per cent.
 ANCHOR_GM = 130.1e-6
 WORKERS = 8
 
 root = bench.root()
-cells = "".join((root / "cells" / f"{name}.spice").read_text() for name in ("ota_prog", "bias", "vcm_gen"))
 
 
 def exponent_gm(folder, exp):
     """Gm of the 128 words of one exponent, in a run folder of its own."""
     folder.mkdir()
-    (folder / "header.spice").write_text(bench.TT_HEADER)
-    (folder / "cells.spice").write_text(cells)
+    header, netlist = bench.typical_folder(folder, ("ota_prog", "bias", "vcm_gen"))
     words = [(man, exp) for man in range(128, 256)]
-    deck = bench.ota_deck(f"fine law: Gm of exponent {exp}, high range, tt", folder / "header.spice",
-                          folder / "cells.spice", bench.gm_lines(words, "high", "gm.txt"))
+    deck = bench.ota_deck(f"fine law: Gm of exponent {exp}, high range, tt", header, netlist,
+                          bench.gm_lines(words, "high", "gm.txt"))
     bench.run(deck, folder, "law")
     return bench.read_gm(folder / "gm.txt")
 
@@ -44,5 +42,5 @@ try:
 except law.LawError as error:
     sys.exit(f"make_law: {error}")
 law.write_law(chosen, root / "rtl" / "fine_law.csv", root / "rtl" / "fine_law.svh", root / "rtl" / "fine_law.inc",
-              "ota_prog alone at tt, high range, output held at vcm, 1 kHz", command="make law")
+              "ota_prog alone at tt, high range, output held at 0.68 vdd by its own source, 1 kHz", command="make law")
 print(f"law_error_pct = {worst:.3f}")

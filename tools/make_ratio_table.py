@@ -6,14 +6,11 @@ from pathlib import Path
 from thule_biquad import bench, trim
 
 root = bench.root()
-cells = "".join((root / "cells" / f"{name}.spice").read_text() for name in ("ota_prog", "bias", "vcm_gen", "buffer"))
 
 with tempfile.TemporaryDirectory() as scratch:
-    folder = Path(scratch)
-    (folder / "header.spice").write_text(bench.TT_HEADER)
-    (folder / "cells.spice").write_text(cells)
+    header, netlist = bench.typical_folder(scratch, ("ota_prog", "bias", "vcm_gen", "buffer"))
     try:
-        cutoffs = bench.sweep_cutoffs(folder / "header.spice", folder / "cells.spice", folder)
+        cutoffs = bench.sweep_cutoffs(header, netlist, Path(scratch))
         ranges = bench.ratio_table(cutoffs, "tt")
     except (bench.BenchError, trim.TableError) as error:
         sys.exit(f"make_ratio_table: {error}")
@@ -25,7 +22,6 @@ for rng in ("low", "high"):
     reference = ranges[rng].reference_code
     print(f"{rng}: reference code {reference} at {cutoffs[rng][reference] / 1e3:.4g} kHz")
 for rng, target in (("high", 1e6), ("low", 1e4)):
-    nearest = min(range(64), key=lambda code: abs(cutoffs[rng][code] / target - 1))
-    print(f"{rng} code nearest {target / 1e3:g} kHz: {nearest}")
+    print(f"{rng} code nearest {target / 1e3:g} kHz: {bench.nearest_code(cutoffs[rng], target)}")
 print(f"1 MHz setting (high, code {bench.HIGH_1M_CODE}): {cutoffs['high'][bench.HIGH_1M_CODE] / 1e3:.4g} kHz")
 print(f"10 kHz setting (low, code {bench.LOW_10K_CODE}): {cutoffs['low'][bench.LOW_10K_CODE] / 1e3:.4g} kHz")

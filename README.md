@@ -21,12 +21,12 @@ thule-biquad is a digitally programmable second-order gm-C Butterworth lowpass (
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads). None comes from an extracted layout or the model, which do not exist yet. The corner figures are from one `signoff run signoff/biquad.toml` (four corners, 20 mismatch samples at tt), and the tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads). None comes from an extracted layout or the model, which do not exist yet. Every figure in the table and the two paragraphs after it is from the `signoff run signoff/biquad.toml` that `.ci/run` made on a fresh clone (four corners, 20 mismatch samples at tt, 8 min 17 s on 8 cores, SIGNOFF OPEN). The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|
-| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.10 | -0.17 | -0.08 | -0.08 | whole |
-| gain at 5 MHz, same run (dB) | -24.9 | -24.7 | -26.4 | -26.1 | whole |
+| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.11 | -0.18 | -0.08 | -0.08 | whole |
+| gain at 5 MHz, same run (dB) | -25.2 | -24.9 | -27.0 | -26.5 | whole |
 | cutoff of the lowest and highest code (kHz) | 6.57, 1535 | 4.96, 1130 | 9.06, 2247 | 6.37, 1544 | ac |
 | Q at the 1 MHz and 10 kHz settings | 0.708, 0.739 | 0.708, 0.736 | 0.708, 0.742 | 0.715, 0.733 | ac |
 | smallest and largest code step (%) | 4.26, 5.67 | 4.07, 5.70 | 4.14, 5.71 | 4.31, 5.76 | steps |

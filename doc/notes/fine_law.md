@@ -10,7 +10,7 @@ Fix: the output goes to its own source at 0.68 vdd, as in the filter where the i
 
 ## Failure: the anchor from the arrays alone put the 1 MHz setting high
 
-The first anchor was the Gm that gives 1 MHz with C1 and C2 of the MIM arrays alone, 133.2 uS. The filter then gave 1031 kHz at code 54 at tt, because the OTAs' own capacitance, the buffer's input and the wire loads add to both nodes. The anchor Gm is now 129.2 uS, and the typical sweep gives 1000 kHz at code 54 and 9.97 kHz at code 9 (`make ratio-table`, schematic, tt).
+The first anchor was the Gm that gives 1 MHz with C1 and C2 of the MIM arrays alone, 133.2 uS. The filter then gave 1031 kHz at code 54 at tt, because the OTAs' own capacitance, the buffer's input and the wire loads add to both nodes. The anchor is therefore set from the typical sweep of `make ratio-table`. It was 129.2 uS for the first ota_prog. For the redesigned one, with C1 of 37 units, it is 130.1 uS, and the sweep gives 1001 kHz at code 54 and 9.81 kHz at the 10 kHz setting, low-range code 8 (schematic, tt).
 
 ## Failure: the kit's library call made sweeps slow
 
