@@ -21,7 +21,7 @@ thule-biquad is a digitally programmable second-order gm-C Butterworth lowpass (
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads). None comes from an extracted layout or the model, which do not exist yet. Every figure in the table and the two paragraphs after it is from the `signoff run signoff/biquad.toml` that `.ci/run` made on a fresh clone (four corners, 20 mismatch samples at tt, 8 min 17 s on 8 cores, SIGNOFF OPEN). The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads). None comes from an extracted layout or the model, which do not exist yet. Every figure in the table and the two paragraphs after it is from the `signoff run signoff/biquad.toml` that `.ci/run` made on a fresh clone (four corners, 20 mismatch samples at tt, about 8 minutes on 8 cores, SIGNOFF OPEN). The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|

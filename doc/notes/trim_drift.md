@@ -1,0 +1,11 @@
+# Trim to 10 kHz and 1 MHz at ss_cold
+
+The trim measures one cutoff at the reference code near 100 kHz and steps from there with the ratio table, which is made at tt. At ss_cold the trim to 1 MHz lands 5.08 % high and the trim to 10 kHz 5.07 % low, against ±4 % (clean-clone `.ci/run`, trim bench, schematic). The 100 kHz targets stay within 2.4 % at every corner.
+
+## Cause
+
+The steps bench's sweeps at tt and at ss_cold show the cutoff ratio between the corners moving smoothly with the code. It is 0.967 from code 0 to about 30 and rises to 1.010 at code 54, with no jump at an exponent boundary. The decade from the reference code to the 1 MHz or 10 kHz setting therefore drifts by about 4 % at ss_cold. Rounding to the nearest code adds up to half a step, 2.6 %. At high tail current and low temperature the pair's Gm rises faster with current than at tt, because it moves further out of weak inversion.
+
+## Fix
+
+None yet. The row stays pending. Before the redesign of ota_prog the same trim gave +3.84 % at ss_cold. A fix has to make the Gm's dependence on tail current the same across temperature over the top half of the codes, for example with a pair that stays in one inversion region over a range.
