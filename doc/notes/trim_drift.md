@@ -4,7 +4,7 @@ The trim measures one cutoff at the reference code near 100 kHz and steps from t
 
 ## Cause
 
-The steps bench's sweeps at tt and at ss_cold show the cutoff ratio between the corners moving smoothly with the code. It is 0.967 from code 0 to about 30 and rises to 1.010 at code 54, with no jump at an exponent boundary. The decade from the reference code to the 1 MHz or 10 kHz setting therefore drifts by about 4 % at ss_cold. Rounding to the nearest code adds up to half a step, 2.6 %. At high tail current and low temperature the pair's Gm rises faster with current than at tt, because it moves further out of weak inversion.
+The steps bench's sweeps at tt and at ss_cold show the cutoff ratio between the corners moving smoothly with the code. It is 0.967 from code 0 to about 30 and rises to 1.010 at code 54, with no jump at an exponent boundary. The decade from the reference code to the 1 MHz or 10 kHz setting therefore drifts by about 4 % at ss_cold. Rounding to the nearest code adds up to half a step, 2.6 %. The likely cause is that at high tail current and low temperature the pair's Gm rises faster with current than at tt, as the pair moves further out of weak inversion. That has not been checked yet with a run of ota_prog alone.
 
 ## Fix
 
