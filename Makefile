@@ -4,15 +4,35 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test logic law ratio-table demo signoff clean
+.PHONY: all rtl layout layout-plot test logic law ratio-table demo signoff clean
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/biquad_ctrl.vvp
 
 build/rtl/biquad_ctrl.vvp: rtl/biquad_ctrl.sv rtl/fine_law.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -I rtl -o $@ rtl/biquad_ctrl.sv
+
+# ota_prog drawn by its Magic script, extracted by signoff, parallel units merged
+layout: build/layout/ota_prog.spice
+
+build/layout/ota_prog.gds: layout/ota_prog.tcl
+	rm -rf build/layout/cells build/layout/ota_prog.gds build/layout/ota_prog.mag && mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_prog.tcl \
+		< /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^ota_prog: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout: the script did not finish"; exit 1; }
+	test -s $@
+
+build/layout/ota_prog.spice: build/layout/ota_prog.gds tools/merge_parallel.py cells/ota_prog.spice
+	rm -f build/extracted/ota_prog.spice
+	$(SIGNOFF) extract signoff/ota_prog.toml ota_prog -D merged=
+	$(PYTHON) tools/merge_parallel.py build/extracted/ota_prog.spice $@
+
+# picture of the layout for the docs (doc/ota_prog_layout.png), with KLayout's Python
+layout-plot: build/layout/ota_prog.gds
+	$${PYTHON_EXE:-python3} tools/plot_layout.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -29,12 +49,12 @@ ratio-table:
 	$(PYTHON) tools/make_ratio_table.py
 
 # the whole filter at tt: response printed, plot in build/
-demo: rtl
+demo: rtl layout
 	$(SIGNOFF) sim signoff/biquad.toml whole --corner tt --samples 0
 	$(SIGNOFF) sim signoff/biquad.toml ac --corner tt --samples 0
 	$(PYTHON) tools/plot_response.py build/signoff/biquad.sim.ac/spec/ac/tt build/response_tt.png
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

@@ -9,9 +9,10 @@ x_int2 x   vcm y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_pro
 x_damp vcm y   y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
 
 * integrating capacitors, 20 um units (0.81 pF at tt)
-* Q = sqrt(C2/C1) tracks over process. C1 takes one unit more than twice C2
-* to make up for the excess phase of the OTAs.
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=37 m=37
+* Q = sqrt(C2/C1) tracks over process. C1 takes three units more than twice
+* C2 to make up for the excess phase of the OTAs, whose drawn wiring lowered
+* their second pole at the 10 kHz setting from 99 to 68 kHz.
+xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=39 m=39
 xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=18 m=18
 
 * support blocks
@@ -19,10 +20,10 @@ x_bias iref vbt exp0 exp1 exp2 ibuf vdd vss bias
 x_vcm  vcm vdd vss vcm_gen
 x_buf  y vout vout ibuf vdd vss buffer
 
-* estimated wire loads
-cw_x    x    vss 60f
-cw_y    y    vss 60f
+* estimated wire loads between the blocks, which are not drawn
+* x, y and vbt run mostly inside the drawn OTAs, whose extracted netlist now
+* carries that wiring (about 170 fF on each output, 35 fF on each input and
+* 60 fF on vbt), so their estimates are gone
 cw_vcm  vcm  vss 80f
 cw_vout vout vss 30f
-cw_vbt  vbt  vss 100f
 .ends biquad_core

@@ -62,35 +62,37 @@ xtb5 s2 gm5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xtb6 s2 gm6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=64 m=64
 xtb7 s2 gm7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=128 m=128
 
-* input pair and triode degeneration (k = 3)
+* input pair and triode degeneration (k = 3), in 3/2 units as drawn
 * W/L 3 gives the filter -44 dBc at tt at the 1 MHz setting, where W/L 4 on
 * two thirds of the tail current gave -38.6 dBc
-xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmd1 s1 inp mid vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmd2 mid inn s2 vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
+xm2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
+xmd1 s1 inp mid vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=6 m=6
+xmd2 mid inn s2 vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=6 m=6
 
 * range switches on the extra mirror input units
+* The p side's 8/0.15 is two 4/0.15 units, as drawn.
 * Wide switches: their resistance into 90 gates sat inside the level-shift
 * loop and let it ring at the top low-range code.
 xsr1_n pg1 rngb gx1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsr1_p pg1 rng gx1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsr1_p pg1 rng gx1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xsr1_off gx1 rngb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr2_n pg2 rngb gx2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsr2_p pg2 rng gx2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsr2_p pg2 rng gx2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xsr2_off gx2 rngb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror 1, level-shifted
 * The follower's sink sits on vbt, so its Vgs tracks the mirror's current density
 * over the whole DAC range and the input side keeps 0.2 V or more of drain voltage.
 * Units of 4/2 match to about 2 % in weak inversion and keep the gate load small.
+* The 40/1 follower is five 8/1 units, as drawn.
 * xcc1 bypasses the follower at high frequency. Without it the loop rang at
 * every code, and 30 um keeps the step overshoot under 15 % at every corner.
 xp1_in d1 pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 xp1_x d1 gx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=90 m=90
 xp1_out out pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 xcc1 d1 pg1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xf1 vdd d1 pg1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xf1 vdd d1 pg1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5 m=5
 xf1_sink pg1 vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
 
 * mirror 2, as mirror 1, into mirror 3
@@ -98,14 +100,18 @@ xp2_in d2 pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xp2_x d2 gx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=90 m=90
 xp2_out n3 pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 xcc2 d2 pg2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xf2 vdd d2 pg2 vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xf2 vdd d2 pg2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5 m=5
 xf2_sink pg2 vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
 
-* mirror 3, cascoded so that both drains sit at the same voltage
+* mirror 3, cascoded so that both drains sit at the same voltage; 8 um units
+* as drawn (cascodes 32/0.5 as four 8/0.5, lower devices 32/1 as four 8/1)
+* The lower devices were 16/1: at the top code at ss_cold n3 then sat 0.21 V
+* under vdd, mirror 2's output units were in triode, and the OTA's offset was
+* 18 mV, which put y 50 mV from vcm. At 32/1 the offset is 10.6 mV.
 * Wide units hold n3 low enough for mirror 2's output at ss_cold; larger ones
 * add phase lag at the 10 kHz setting.
-xn3_c n3 n3 a3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=10 m=10
-xn3_in a3 a3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=10 m=10
-xn3_oc out n3 b3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=10 m=10
-xn3_out b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=10 m=10
+xn3_c n3 n3 a3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
+xn3_in a3 a3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
+xn3_oc out n3 b3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
+xn3_out b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
 .ends ota_prog

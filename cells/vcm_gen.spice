@@ -32,6 +32,9 @@ xrb16 b15 b16 vss sky130_fd_pr__res_high_po w=0.69 l=50
 xrb17 b16 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 
 * decoupling split 17:8 between vdd and vss so vcm keeps 17/25 of vdd at high frequency too
-xcd_top vcm vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=17 m=17
-xcd_bot vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=8 m=8
+* 16 um units, about 13 pF: with 8 um units (3.3 pF) the input source's return
+* current left 0.73 mV of a 10 mV, 5 MHz tone on vcm, and the stop-band gain of
+* vout against vcm read -23.9 dB where the response itself gives -29.7 dB
+xcd_top vcm vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=17 m=17
+xcd_bot vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=8 m=8
 .ends vcm_gen

@@ -120,3 +120,41 @@ A second review was made of the first filter that ran end to end. Its findings a
      - serious
      - 30 um MIM from each pair drain to its mirror gates, wider range switches (doc/notes/ota_mirrors.md)
      - ota_step_overshoot 3.6 to 7.4 % over the corners, limit 15 %
+
+ota_prog was then drawn and placed back, and every row now runs on its extracted netlist. The failures met on the way are below, each with the run that shows it mended; doc/notes/layout.md has the details. Figures are from `signoff run signoff/biquad.toml` with the extracted ota_prog unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 1,030 extracted units: ac bench 4 min against 32 s, 14 of 20 mismatch samples killed for memory
+     - fatal
+     - parallel units merged into one instance with mult=N m=N (tools/merge_parallel.py), as the schematic writes its arrays
+     - tests/test_merge_parallel.py; the ac bench at tt gave the same nominal figures merged and unmerged (969.9 kHz, Q 0.7133), and all 20 samples ran
+   * - schematic devices were not the drawn units; gm 3 % apart
+     - serious
+     - schematic written in the drawn units
+     - ota_gm at tt and ss_hot: 131.2 and 112.4 uS on both (signoff sim, with and without --schematic)
+   * - MIM capacitors overlapped, LVS short
+     - fatal
+     - capacitors at least 36 um apart
+     - ota_prog.toml: LVS match, DRC zero errors
+   * - drawn wiring lowered the second pole at the 10 kHz setting (99 to 68 kHz); 1 MHz setting at 970 kHz
+     - serious
+     - C1 of 39 units, law anchored again on the extracted ota_prog
+     - Q 0.713 to 0.762 at 10 kHz and 0.686 to 0.708 at 1 MHz over 20 samples; 998.4 kHz at code 54 (make ratio-table)
+   * - 18 mV offset at the top code at ss_cold, y 50.1 mV from vcm, benches stopped
+     - serious
+     - mirror 3's lower devices 32/1
+     - 10.6 mV offset (ota_prog alone); y 37.7 mV from vcm (ac, ss_cold)
+   * - ripple of the source's return current on vcm, stop band -23.9 dB
+     - serious
+     - vcm_gen decoupling about 13 pF
+     - function_stop -27.4 dB worst (ff_cold)
+   * - largest code step 6.29 % at the two top high-range codes at ss_cold
+     - serious
+     - not mended
+     - step_max, listed in signoff/pending

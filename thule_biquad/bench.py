@@ -11,6 +11,9 @@ from .measure import MeasurementError, cutoff, read_wrdata
 
 NETLIST_NAMES = ("ota_prog.spice", "bias.spice", "vcm_gen.spice", "buffer.spice", "biquad_core.spice")
 OP_LIMIT = 0.05
+# drawn cells: their extracted netlists (make layout), as signoff hands them over
+DRAWN = {"ota_prog": "build/layout/ota_prog.spice"}
+LAYOUT_SCRIPT = "layout/ota_prog.tcl"
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
@@ -51,8 +54,18 @@ def root():
 
 
 def netlists():
-    """The cell netlists that a ratio table depends on, in a fixed order."""
-    return [root() / "cells" / name for name in NETLIST_NAMES]
+    """The cell netlists and the layout script that a ratio table depends on, in a fixed order."""
+    return [root() / "cells" / name for name in NETLIST_NAMES] + [root() / LAYOUT_SCRIPT]
+
+
+def cell_netlist(name):
+    """A cell's netlist as the filter simulates it: ota_prog extracted from its layout, the others as drawn."""
+    if name in DRAWN:
+        path = root() / DRAWN[name]
+        if not path.is_file():
+            raise BenchError(f"{path}: no extracted netlist of {name}; run make layout")
+        return path
+    return root() / "cells" / f"{name}.spice"
 
 
 def law_files():
@@ -219,12 +232,12 @@ def ratio_table(cutoffs, corner):
 def typical_folder(folder, cells):
     """Header and cell netlists of a typical run outside signoff, written into folder.
 
-    Returns the paths of the two files, for filter_deck or ota_deck.
+    A drawn cell comes from its extracted netlist, as in signoff's runs. Returns the paths of the two files, for filter_deck or ota_deck.
     """
     folder = Path(folder)
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text(TT_HEADER)
-    netlist.write_text("".join((root() / "cells" / f"{name}.spice").read_text() for name in cells))
+    netlist.write_text("".join(cell_netlist(name).read_text() for name in cells))
     return header, netlist
 
 

@@ -1,6 +1,7 @@
-* ota_gm: transconductance and idle currents of ota_prog at one DAC word
+* ota_gm: transconductance, idle current and offset of ota_prog at one DAC word
+* The word is the 1 MHz setting's: fine code 54 of the law, high range, man 152, exp 6.
 .option num_threads=1
-.param rng=1 man=200 expo=5
+.param rng=1 man=152 expo=6
 
 Vdd vdd 0 {vdd}
 Vaux vaux 0 {vdd}
@@ -31,25 +32,22 @@ x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
 Vout out 0 {0.68*vdd}
 
 .control
-save all @m.x_ota.xm1.msky130_fd_pr__nfet_01v8[id] @m.x_ota.xm2.msky130_fd_pr__nfet_01v8[id]
+save all
 
 * idle currents from a quiet transient
 tran 10n 4u
-meas tran idd avg i(Vdd) from=2u to=4u
-let itail_vec = @m.x_ota.xm1.msky130_fd_pr__nfet_01v8[id] + @m.x_ota.xm2.msky130_fd_pr__nfet_01v8[id]
-meas tran itail avg itail_vec from=2u to=4u
-meas tran iout avg i(Vout) from=2u to=4u
-set itail_value = "$&itail"
-set idd_value = "$&idd"
-set iout_value = "$&iout"
+meas tran idd_avg avg i(Vdd) from=2u to=4u
+meas tran iout_avg avg i(Vout) from=2u to=4u
+set idd_value = "$&idd_avg"
+set iout_value = "$&iout_avg"
 
 * small-signal transconductance, positive from inp to out
 ac dec 1 1k 1k
 let gm = real(i(Vout))
 let voffset = $iout_value/gm
 let idd_ota = -$idd_value
-echo "gm = $&gm"
-echo "itail = $itail_value"
+let gm_us = gm*1e6
+echo "gm_us = $&gm_us"
 echo "idd = $&idd_ota"
 echo "voffset = $&voffset"
 .endc

@@ -1,6 +1,6 @@
 # Fine law from ota_prog alone
 
-`make law` measures the Gm of ota_prog alone at tt, in the high range, for all 1024 DAC words (mantissa 128 to 255, exponent 0 to 7), and picks for each fine code the word nearest a geometric series of ratio 1.052 anchored at code 54. Eight ngspice runs, one for each exponent, take about two minutes on 8 cores.
+`make law` measures the Gm of ota_prog alone (its extracted netlist, from `make layout`) at tt, in the high range, for all 1024 DAC words (mantissa 128 to 255, exponent 0 to 7), and picks for each fine code the word nearest a geometric series of ratio 1.052 anchored at code 54. Eight ngspice runs, one for each exponent, take about two minutes on 8 cores.
 
 ## Failure: the OTA's output loaded the common-mode divider
 
@@ -10,7 +10,7 @@ Fix: the output goes to its own source at 0.68 vdd, as in the filter where the i
 
 ## Failure: the anchor from the arrays alone put the 1 MHz setting high
 
-The first anchor was the Gm that gives 1 MHz with C1 and C2 of the MIM arrays alone, 133.2 uS. The filter then gave 1031 kHz at code 54 at tt, because the OTAs' own capacitance, the buffer's input and the wire loads add to both nodes. The anchor is therefore set from the typical sweep of `make ratio-table`. It was 129.2 uS for the first ota_prog. For the redesigned one, with C1 of 37 units, it is 130.1 uS, and the sweep gives 1001 kHz at code 54 and 9.81 kHz at the 10 kHz setting, low-range code 8 (schematic, tt).
+The first anchor was the Gm that gives 1 MHz with C1 and C2 of the MIM arrays alone, 133.2 uS. The filter then gave 1031 kHz at code 54 at tt, because the OTAs' own capacitance, the buffer's input and the wire loads add to both nodes. The anchor is therefore set from the typical sweep of `make ratio-table`. It was 129.2 uS for the first ota_prog and 130.1 uS for the redesigned one with C1 of 37 units (schematic). With ota_prog drawn, `make law` and `make ratio-table` simulate its extracted netlist, and with C1 of 39 units the anchor is 137.4 uS: the sweep gives 998.4 kHz at code 54 and 9.96 kHz at the 10 kHz setting, low-range code 8 (extracted ota_prog, tt; doc/notes/layout.md).
 
 ## Failure: the kit's library call made sweeps slow
 
