@@ -153,7 +153,7 @@ ota_prog was then drawn and placed back, and every row now runs on its extracted
    * - ripple of the source's return current on vcm, stop band -23.9 dB
      - serious
      - vcm_gen decoupling about 13 pF
-     - function_stop -27.4 dB worst (ff_cold)
+     - function_stop -25.9 dB worst (ff_cold), -31.7 dB at tt
    * - largest code step 6.29 % at the two top high-range codes at ss_cold
      - serious
      - not mended

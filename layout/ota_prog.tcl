@@ -1,6 +1,7 @@
 # ota_prog layout: rows of unit devices from the kit's generators, m2 tracks
-# beside each row, one m3 trunk per net on the left, two MIM capacitors on the
-# right. Run by `make layout`; writes $env(LAYOUT_OUT)/ota_prog.gds.
+# along each row, one m3 trunk per net on the left (trunks that do not overlap
+# share a column), two MIM capacitors on the right. Run by `make layout`;
+# writes $env(LAYOUT_OUT)/ota_prog.gds.
 #
 # Each row holds units of one device. A unit is a one-finger device whose gate
 # contact sits below it; its gate drops on m1 to a gate track under the row,
@@ -10,16 +11,16 @@
 file mkdir $env(LAYOUT_OUT)/cells
 cd $env(LAYOUT_OUT)
 addpath cells
-set g0 [snap internal]
+snap internal
 
 set PITCH_T 0.6   ;# m2 track pitch (0.3 wide, 0.3 apart)
 set PITCH_K 0.9   ;# m3 trunk pitch (0.4 wide)
-set XA 0.0        ;# left edge of the rows, set once the trunks are counted
+set XA 0.0        ;# left edge of the rows, set once the trunk columns are counted
 set Y 0.0         ;# base of the next row
 set ROWW 0.0      ;# widest row
 array set TRUNK {} ;# net -> list of y where a track meets its trunk
 array set CAPY {}  ;# net -> y of its via3 to a capacitor line
-set NETS {}        ;# trunk order, left to right from the array
+set NETS {}        ;# every net that has a trunk, in the order first used
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um

@@ -21,12 +21,12 @@ thule-biquad is a digitally programmable second-order gm-C Butterworth lowpass (
 
 ## Results
 
-ota_prog is drawn (layout/ota_prog.tcl), and every figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. None comes from the model, which does not exist yet. The table and the paragraphs after it are from `signoff run signoff/biquad.toml` on the tree of this commit (four corners, 20 mismatch samples at tt, about 16 minutes on 8 cores; every failed row is on the pending list, so the verdict is SIGNOFF OPEN). The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+ota_prog is drawn (layout/ota_prog.tcl), and every figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. None comes from the model, which does not exist yet. The table and the paragraphs after it are from the `signoff run signoff/biquad.toml` that `.ci/run` made on a fresh clone (four corners, 20 mismatch samples at tt; the whole CI took about 15 minutes on 8 cores; every failed row is on the pending list, so the verdict is SIGNOFF OPEN). The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|
 | gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.13 | -0.20 | -0.10 | -0.11 | whole |
-| gain at 5 MHz, same run (dB) | -32.1 | -33.6 | -27.4 | -33.4 | whole |
+| gain at 5 MHz, same run (dB) | -31.7 | -33.7 | -25.9 | -32.6 | whole |
 | cutoff of the lowest and highest code (kHz) | 6.66, 1535 | 5.04, 1148 | 9.15, 2255 | 6.35, 1591 | ac |
 | Q at the 1 MHz and 10 kHz settings | 0.697, 0.738 | 0.695, 0.733 | 0.700, 0.743 | 0.703, 0.728 | ac |
 | smallest and largest code step (%) | 3.97, 5.56 | 3.84, 5.67 | 3.75, 5.67 | 4.39, 6.29 | steps |
@@ -42,7 +42,7 @@ Over 20 mismatch samples at tt, Q spans 0.686 to 0.708 at the 1 MHz setting and 
 
 ### ota_prog alone
 
-`signoff run signoff/ota_prog.toml` (kind analog, four corners) passes: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and a transconductance at the 1 MHz word of 117.2 uS (ss_hot) to 168.2 uS, against the 100 uS that the trim needs (extracted). The cell is 38,700 um2. The planted layout fault, an output unit of each mirror drawn on the input net, is caught by LVS. doc/notes/layout.md describes the floorplan and the matching, and doc/ota_prog_layout.png shows it.
+`signoff run signoff/ota_prog.toml` (kind analog, four corners, same CI run) passes: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and a transconductance at the 1 MHz word of 117.2 uS (ss_hot) to 168.2 uS, against the 100 uS that the trim needs (extracted). The cell is 38,700 um2. The planted layout fault, an output unit of each mirror drawn on the input net, is caught by LVS. doc/notes/layout.md describes the floorplan and the matching, and doc/ota_prog_layout.png shows it.
 
 ### Untrimmed cutoff spread
 

@@ -48,4 +48,4 @@ Fix: mirror 3's lower devices are 32/1 (were 16/1), which lowers n3 and gives 10
 
 The whole bench read -23.9 dB at 5 MHz, against -24 dB, where the ac response gives -29.7 dB. The two tones are referred to vcm, and the source's return current left 0.73 mV of the 10 mV, 5 MHz tone on vcm, which the bench subtracts from vout. vcm_gen had 3.3 pF of decoupling.
 
-Fix: vcm_gen's decoupling is 16 um units, about 13 pF, in the same 17:8 split. The whole bench then reads -32.1 dB (signoff sim whole, tt).
+Fix: vcm_gen's decoupling is 16 um units, about 13 pF, in the same 17:8 split. The whole bench then reads -31.7 dB at tt and -25.9 dB at ff_cold, the worst corner (.ci/run on a fresh clone).
