@@ -154,7 +154,7 @@ ota_prog was then drawn and placed back, and every row now runs on its extracted
      - serious
      - vcm_gen decoupling about 13 pF
      - function_stop -25.9 dB worst (ff_cold), -31.7 dB at tt
-   * - largest code step 6.29 % at the two top high-range codes at ss_cold
+   * - largest code step 6.29 % at the two top high-range codes at ss_cold, where Q rises from 0.703 to 0.784 (doc/notes/step_top.md)
      - serious
      - not mended
      - step_max, listed in signoff/pending
