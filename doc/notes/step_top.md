@@ -18,5 +18,6 @@ At ss_cold Q rises by 0.08 over the last four codes, and the -3 dB frequency of 
 
 1. Mirror 3's lower devices 48/1 in place of 32/1, which lowers n3 further (schematic, steps at ss_cold): the two largest steps fell from 6.54 and 6.42 % to 6.36 and 6.05 %. Not enough, and the larger devices lower the second pole at the 10 kHz setting, so it was not kept.
 2. Both capacitors one step smaller (C1 37, C2 17 units) with the law anchored again at 130.1 uS, which cuts the tail current at code 54 by 11 % (man 135 in place of 152 at exponent 6) and the supply current from 0.580 to 0.532 mA (extracted): the largest step was 6.31 %, and dr_10khz fell to 49.98 dB at ss_cold against 50 dB. Not kept.
+3. The high range's input and output units of each PMOS mirror doubled, 20 each, with 180 range units so that the low range keeps its ratio of ten (schematic, scratch copy, not committed). At ss_cold Q stays between 0.688 and 0.708 over codes 54 to 63, and the largest step over those codes is 5.95 % (the other codes were not run). But the larger gate load on the mirror gates made the level-shift loops ring: ota_step gave 32.4 % overshoot at ss_hot (10.3 % at ss_cold), against 15 %. Not kept.
 
-Next: give the high range's output and input units of each PMOS mirror more width (20 units in place of 10, with 180 range units), so that they keep their saturation voltage at the top words at ss_cold, and check the level-shift loops' overshoot, which the larger gate load raises (12.6 % at ss_hot now, limit 15 %).
+Next: attempt 3 with the level-shift loops compensated again for the doubled gate load (the 30 um MIM from each pair drain to its mirror gates, and the range switches), then place it in the layout, which needs eight more rows of 4/2 units.
