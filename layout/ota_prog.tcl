@@ -105,7 +105,7 @@ proc row {kind w l units {gap 0.5}} {
     set ROWW [expr {max($ROWW, $width)}]
     lappend ROWS [dict create kind $kind u $u pitch $pitch units $units \
         gnets $gnets snets $snets gy $gy sy $sy oy $oy ytap $ytap supply $supply \
-        coly0 $coly0 coly1 $coly1 y0 $Y top $top]
+        coly0 $coly0 coly1 $coly1 top $top]
     foreach net $gnets y $gy {trunk_use $net $y}
     foreach net $snets y $sy {trunk_use $net $y}
     trunk_use $supply $ytap
@@ -129,7 +129,6 @@ proc draw_row {r} {
     rect viali [expr {$XA + 0.2}] [expr {$ytap - 0.085}] [expr {$xend - 0.2}] [expr {$ytap + 0.085}]
     rect m1 [expr {$XA + 0.1}] [expr {$ytap - 0.17}] [expr {$xend - 0.1}] [expr {$ytap + 0.17}]
     rect via1 [expr {$XA + 0.2}] [expr {$ytap - 0.13}] [expr {$xend - 0.2}] [expr {$ytap + 0.13}]
-    set xr(tap) $xend
     foreach t $units {
         lassign $t gn an bn
         box values 0 0 0 0
@@ -166,11 +165,6 @@ proc draw_row {r} {
 
 # ---- unit lists -----------------------------------------------------------
 
-proc repeat {n items} {
-    set l {}
-    for {set i 0} {$i < $n} {incr i} {foreach t $items {lappend l $t}}
-    return $l
-}
 set DN {vss vss vss}
 set DP {vdd vdd vdd}
 
@@ -220,7 +214,7 @@ foreach b {7 6 7 5 7 6 7 4 L 7 6 7 5 7 6 7} {
     row nfet 2 1 [tailrow $bits]
 }
 # follower sinks, 16 units of 2/1 each, on vbt like the tail
-row nfet 2 1 [concat [list $DN] [repeat 16 {{vbt pg1 vss} {vbt pg2 vss}}] [list $DN]]
+row nfet 2 1 [concat [list $DN] [lrepeat 16 {vbt pg1 vss} {vbt pg2 vss}] [list $DN]]
 
 # input pair and triode devices as 3/2 units: P = xm1, Q = xm2, X = xmd1,
 # Y = xmd2; the two rows mirror each other, so every device's centroid is the
@@ -230,15 +224,15 @@ row nfet 3 2 [list $DN $X $Yd $X $P $Q $Yd $X $Yd $DN]
 row nfet 3 2 [list $DN $Yd $X $Yd $Q $P $X $Yd $X $DN]
 
 # followers, 5 units of 8/1 each, interleaved
-row nfet 8 1 [concat [list $DN] [repeat 5 {{d1 vdd pg1} {d2 vdd pg2}}] [list $DN]]
+row nfet 8 1 [concat [list $DN] [lrepeat 5 {d1 vdd pg1} {d2 vdd pg2}] [list $DN]]
 
 # mirror 3: lower devices 32/1 as four 8/1 units, cascodes 32/0.5 as four
 # 8/0.5 units; input and output units alternate, the second row of each
 # pair mirrored
-row nfet 8 1 [concat [list $DN] [repeat 20 {{a3 a3 vss} {a3 b3 vss}}] [list $DN]]
-row nfet 8 1 [concat [list $DN] [repeat 20 {{a3 b3 vss} {a3 a3 vss}}] [list $DN]]
-row nfet 8 0.5 [concat [list $DN] [repeat 20 {{n3 n3 a3} {n3 out b3}}] [list $DN]]
-row nfet 8 0.5 [concat [list $DN] [repeat 20 {{n3 b3 out} {n3 a3 n3}}] [list $DN]]
+row nfet 8 1 [concat [list $DN] [lrepeat 20 {a3 a3 vss} {a3 b3 vss}] [list $DN]]
+row nfet 8 1 [concat [list $DN] [lrepeat 20 {a3 b3 vss} {a3 a3 vss}] [list $DN]]
+row nfet 8 0.5 [concat [list $DN] [lrepeat 20 {n3 n3 a3} {n3 out b3}] [list $DN]]
+row nfet 8 0.5 [concat [list $DN] [lrepeat 20 {n3 b3 out} {n3 a3 n3}] [list $DN]]
 
 # range inverter and switches, n side (4/0.15 switches)
 row nfet 0.5 0.15 [list $DN {rng rngb vss} $DN]
@@ -255,8 +249,8 @@ row pfet 4 0.15 [list $DP {rng pg1 gx1} {rng pg2 gx2} {rng pg1 gx1} {rng pg2 gx2
 # two middle rows
 proc mirror {pg gx d o} {
     set x [list $gx $d vdd]; set i [list $pg $d vdd]; set u [list $pg $o vdd]
-    set mid [concat [lrepeat 9 $x] [repeat 5 [list $i $u]] [lrepeat 9 $x]]
-    set mid2 [concat [lrepeat 9 $x] [repeat 5 [list $u $i]] [lrepeat 9 $x]]
+    set mid [concat [lrepeat 9 $x] [lrepeat 5 $i $u] [lrepeat 9 $x]]
+    set mid2 [concat [lrepeat 9 $x] [lrepeat 5 $u $i] [lrepeat 9 $x]]
     row pfet 4 2 [concat [list $::DP] [lrepeat 28 $x] [list $::DP]]
     row pfet 4 2 [concat [list $::DP] $mid [list $::DP]]
     row pfet 4 2 [concat [list $::DP] $mid2 [list $::DP]]

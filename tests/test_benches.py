@@ -28,20 +28,23 @@ def test_ac_named_settings_match_the_bench_constants():
     assert (0, bench.LOW_10K_CODE) in settings
 
 
+def bench_code(text, name):
+    """The fine code whose word a deck sets with alterparam, checked to be the high range."""
+    assert re.search(r"^alterparam rngp = 1$", text, re.MULTILINE), f"{name}: not the high range"
+    codes = re.findall(r"^alterparam manp = man_c(\d+)$", text, re.MULTILINE)
+    exps = re.findall(r"^alterparam expp = expo_c(\d+)$", text, re.MULTILINE)
+    assert len(codes) == 1 and codes == exps, f"{name}: expected one word from the law"
+    return int(codes[0])
+
+
 def test_ota_gm_bench_sits_at_the_1mhz_word():
     text = (ROOT / "benches" / "ota" / "ota_gm.sp").read_text()
-    match = re.search(r"^\.param rng=(\d) man=(\d+) expo=(\d)$", text, re.MULTILINE)
-    assert match, "ota_gm.sp: no .param line with the word"
-    assert int(match[1]) == 1
-    assert (int(match[2]), int(match[3])) == bench.law()[bench.HIGH_1M_CODE]
+    assert bench_code(text, "ota_gm.sp") == bench.HIGH_1M_CODE
 
 
 def test_ota_alone_bench_sits_at_the_1mhz_word():
     text = (ROOT / "benches" / "ota" / "gm_alone.sp").read_text()
-    bits = {int(k): v for k, v in re.findall(r"^Vman(\d) man\d 0 (0|\{vdd\})$", text, re.MULTILINE)}
-    assert sorted(bits) == list(range(8)), "gm_alone.sp: expected eight mantissa sources"
-    man = sum(1 << k for k, value in bits.items() if value == "{vdd}")
-    # exponent 6 is what the bench's 3 uA into 16 diode units stands for
-    assert (man, 6) == bench.law()[bench.HIGH_1M_CODE]
+    assert bench_code(text, "gm_alone.sp") == bench.HIGH_1M_CODE
+    # the bench's 3 uA into 16 diode units stands for exponent 6 of the bias block
+    assert bench.law()[bench.HIGH_1M_CODE][1] == 6
     assert re.search(r"^Ivbt vdd vbt 3u$", text, re.MULTILINE)
-    assert re.search(r"^Vrng rng 0 \{vdd\}$", text, re.MULTILINE)

@@ -1,20 +1,14 @@
 * gm_alone: transconductance of ota_prog alone at the 1 MHz word, for its own sign-off
-* The word is fine code 54 of the law: high range, man 152, exp 6. At exp 6 the
+* The word is fine code 54 of the law, high range, which is at exponent 6. At exp 6 the
 * bias block sends 3 uA (1 uA x 3/8 x 8) into 16 of its 2/1 diode units; the
 * bench does the same with a kit diode, so no undrawn block is simulated.
 .option num_threads=1
 
 Vdd vdd 0 {vdd}
-Vrng rng 0 {vdd}
-* man 152 = 1001 1000
-Vman0 man0 0 0
-Vman1 man1 0 0
-Vman2 man2 0 0
-Vman3 man3 0 {vdd}
-Vman4 man4 0 {vdd}
-Vman5 man5 0 0
-Vman6 man6 0 0
-Vman7 man7 0 {vdd}
+* mantissa and range from the law; the exponent lines that setting.inc also
+* drives are left open, because the diode below stands for exponent 6
+.include $ROOT/rtl/fine_law.inc
+.include $ROOT/benches/setting.inc
 
 * exponent gate: 3 uA into 16 units, as in bias at exp 6
 Ivbt vdd vbt 3u
@@ -27,6 +21,10 @@ x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
 Vout out 0 {0.68*vdd}
 
 .control
+alterparam rngp = 1
+alterparam manp = man_c54
+alterparam expp = expo_c54
+reset
 op
 let iout = i(Vout)
 set iout_value = "$&iout"

@@ -1,24 +1,14 @@
 * ota_gm: transconductance, idle current and offset of ota_prog at one DAC word
-* The word is the 1 MHz setting's: fine code 54 of the law, high range, man 152, exp 6.
+* The word is the 1 MHz setting's, fine code 54 of the law in the high range;
+* another code's word is read the same way.
 .option num_threads=1
-.param rng=1 man=152 expo=6
 
 Vdd vdd 0 {vdd}
 Vaux vaux 0 {vdd}
 
-* control word
-Vrng  rng  0 {vdd*rng}
-Vman0 man0 0 {vdd*(floor(man/1)-2*floor(man/2))}
-Vman1 man1 0 {vdd*(floor(man/2)-2*floor(man/4))}
-Vman2 man2 0 {vdd*(floor(man/4)-2*floor(man/8))}
-Vman3 man3 0 {vdd*(floor(man/8)-2*floor(man/16))}
-Vman4 man4 0 {vdd*(floor(man/16)-2*floor(man/32))}
-Vman5 man5 0 {vdd*(floor(man/32)-2*floor(man/64))}
-Vman6 man6 0 {vdd*(floor(man/64)-2*floor(man/128))}
-Vman7 man7 0 {vdd*(floor(man/128)-2*floor(man/256))}
-Vexp0 exp0 0 {vdd*(floor(expo/1)-2*floor(expo/2))}
-Vexp1 exp1 0 {vdd*(floor(expo/2)-2*floor(expo/4))}
-Vexp2 exp2 0 {vdd*(floor(expo/4)-2*floor(expo/8))}
+* control word from the law
+.include $ROOT/rtl/fine_law.inc
+.include $ROOT/benches/setting.inc
 
 * exponent reference and common mode from their own supply, so i(Vdd) is the OTA alone
 Iref iref 0 5u
@@ -33,6 +23,10 @@ Vout out 0 {0.68*vdd}
 
 .control
 save all
+alterparam rngp = 1
+alterparam manp = man_c54
+alterparam expp = expo_c54
+reset
 
 * idle currents from a quiet transient
 tran 10n 4u
