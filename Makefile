@@ -4,16 +4,29 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot test logic law ratio-table demo signoff clean
+.PHONY: all rtl layout layout-plot model codemap test logic law ratio-table demo signoff clean
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: rtl layout
+all: rtl layout model
 
 rtl: build/rtl/biquad_ctrl.vvp
 
 build/rtl/biquad_ctrl.vvp: rtl/biquad_ctrl.sv rtl/fine_law.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -I rtl -o $@ rtl/biquad_ctrl.sv
+
+# Verilog-A model, compiled with OpenVAF for ngspice
+MODEL_OSDI := build/model/ota.osdi build/model/buffer.osdi
+
+model: $(MODEL_OSDI)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# code map of both ranges on the model at every corner (doc/codemap.csv and .png)
+codemap: rtl layout model
+	$(PYTHON) tools/make_codemap.py
 
 # ota_prog drawn by its Magic script, extracted by signoff, parallel units merged
 layout: build/layout/ota_prog.spice
@@ -54,7 +67,7 @@ demo: rtl layout
 	$(SIGNOFF) sim signoff/biquad.toml ac --corner tt --samples 0
 	$(PYTHON) tools/plot_response.py build/signoff/biquad.sim.ac/spec/ac/tt build/response_tt.png
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

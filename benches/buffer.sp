@@ -23,10 +23,13 @@ Cbreak fb drive 1T
 Vdrive drive 0 dc 0 ac 1
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 50 1k 1g
 let loop = -v(out)/v(fb)
 let loop_db = db(loop)
 let loop_phase = 180*cph(loop)/pi
+wrdata buffer_loop.dat loop
 meas ac ugf when loop_db=0
 meas ac phase_at_ugf find loop_phase when loop_db=0
 let pm_deg = 180 + phase_at_ugf
