@@ -110,8 +110,12 @@ xf2_sink pg2 vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * 18 mV, which put y 50 mV from vcm. At 32/1 the offset is 10.6 mV.
 * Wide units hold n3 low enough for mirror 2's output at ss_cold; larger ones
 * add phase lag at the 10 kHz setting.
-xn3_c n3 n3 a3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
+* The cascodes sit in their own p-well in deep n-well, tied to a3: with their
+* body on vss, n3 sat two Vgs and 0.22 V under vdd at the top code at ss_cold,
+* mirror 2's output units were in triode, y sat 38 mV from vcm and Q rose to
+* 0.78. Without the body effect they keep about 0.34 V there.
+xn3_c n3 n3 a3 a3 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
 xn3_in a3 a3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
-xn3_oc out n3 b3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
+xn3_oc out n3 b3 a3 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
 xn3_out b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
 .ends ota_prog

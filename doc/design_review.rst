@@ -154,7 +154,11 @@ ota_prog was then drawn and placed back, and every row now runs on its extracted
      - serious
      - vcm_gen decoupling about 13 pF
      - function_stop -25.9 dB worst (ff_cold), -31.7 dB at tt
-   * - largest code step 6.29 % at the two top high-range codes at ss_cold, where Q rises from 0.703 to 0.784 (doc/notes/step_top.md)
+   * - largest code step 6.29 % at the two top high-range codes at ss_cold, where Q rises from 0.703 to 0.784, because mirror 2's output units are in triode (doc/notes/step_top.md)
      - serious
-     - not mended
-     - step_max, listed in signoff/pending
+     - mirror 3's cascodes in an isolated p-well tied to a3, law anchored again at 139.8 uS
+     - step_max 5.75 % worst (ss_hot), 5.64 % at ss_cold
+   * - Verilog-A model 11.8 % low at the top high-range code at ss_cold, for the same cause (doc/notes/model.md)
+     - serious
+     - the same fix
+     - model_agreement 1.70 % worst (ss_cold, code 63)

@@ -73,8 +73,9 @@ proc trunk_use {net y} {
 }
 
 # one row: kind w l, then a list of units {gate left right}; tracks are kept
-# in ROWS and drawn to the trunks once XA is known
-proc row {kind w l units {gap 0.5}} {
+# in ROWS and drawn to the trunks once XA is known. body names the net of the
+# tap strip, for rows in an isolated p-well.
+proc row {kind w l units {gap 0.5} {body ""}} {
     global Y ROWW PITCH_T ROWS
     set u [unit $kind $w $l]
     set pitch [expr {[dict get $u dx1] - [dict get $u dx0] + 0.28}]
@@ -85,6 +86,7 @@ proc row {kind w l units {gap 0.5}} {
         foreach n [list $an $bn] {if {[lsearch -exact $snets $n] < 0} {lappend snets $n}}
     }
     set supply [expr {$kind eq "nfet" ? "vss" : "vdd"}]
+    if {$body ne ""} {set supply $body}
     # tap strip, then the gate tracks, then the device
     set ytap [expr {$Y + 0.25}]
     set gy {}
@@ -231,8 +233,17 @@ row nfet 8 1 [concat [list $DN] [lrepeat 5 {d1 vdd pg1} {d2 vdd pg2}] [list $DN]
 # pair mirrored
 row nfet 8 1 [concat [list $DN] [lrepeat 20 {a3 a3 vss} {a3 b3 vss}] [list $DN]]
 row nfet 8 1 [concat [list $DN] [lrepeat 20 {a3 b3 vss} {a3 a3 vss}] [list $DN]]
-row nfet 8 0.5 [concat [list $DN] [lrepeat 20 {n3 n3 a3} {n3 out b3}] [list $DN]]
-row nfet 8 0.5 [concat [list $DN] [lrepeat 20 {n3 b3 out} {n3 a3 n3}] [list $DN]]
+# The two cascode rows sit in an isolated p-well (deep n-well, n-well ring on
+# vdd) whose taps go to a3, which takes the body effect off the cascodes.
+set DA {a3 a3 a3}
+set DNW_Y0 [expr {$Y + 0.8}]
+set Y [expr {$DNW_Y0 + 1.53}]
+row nfet 8 0.5 [concat [list $DA] [lrepeat 20 {n3 n3 a3} {n3 out b3}] [list $DA]] 0.5 a3
+row nfet 8 0.5 [concat [list $DA] [lrepeat 20 {n3 b3 out} {n3 a3 n3}] [list $DA]] 0.5 a3
+set DNW_Y1 [expr {$Y - 0.5 + 1.53}]
+set DNW_UNITS 42
+trunk_use vdd [expr {$DNW_Y0 - 0.03}]
+set Y [expr {$DNW_Y1 + 1.3}]
 
 # range inverter and switches, n side (4/0.15 switches)
 row nfet 0.5 0.15 [list $DN {rng rngb vss} $DN]
@@ -298,6 +309,17 @@ foreach n $NETS {set TRUNK_X($n) [expr {0.5 + $PITCH_K * ($ncol - 1 - $COL($n))}
 set XA [expr {0.5 + $PITCH_K * $ncol + 0.5}]
 load ota_prog
 foreach r $ROWS {draw_row $r}
+
+# deep n-well of the cascode rows, with the kit's n-well ring, tied to vdd at its bottom left
+set u [unit nfet 8 0.5]
+set dnx1 [expr {$XA + $DNW_UNITS * ([dict get $u dx1] - [dict get $u dx0] + 0.28) + 0.28 + 1.53}]
+box values [expr {$XA - 1.53}]um ${DNW_Y0}um ${dnx1}um ${DNW_Y1}um
+sky130::deep_nwell_draw
+set ry [expr {$DNW_Y0 - 0.03}]
+set rx [expr {$XA + 1.0}]
+rect viali [expr {$rx - 0.085}] [expr {$ry - 0.085}] [expr {$rx + 0.085}] [expr {$ry + 0.085}]
+via1 $rx $ry
+rect m2 [expr {$TRUNK_X(vdd) - 0.2}] [expr {$ry - 0.15}] [expr {$rx + 0.2}] [expr {$ry + 0.15}]
 
 set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 guard 0]
 load ota_prog

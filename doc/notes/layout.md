@@ -7,7 +7,7 @@ The script draws rows of units of one device each. A unit's gate drops on m1 to 
 - input pair and triode devices: 3/2 units in two rows that mirror each other (common centroid), end dummies;
 - tail DAC: 16 rows of 32 units of 2/1 with the two halves (s1, s2) alternating along every row; the bit rows are ordered 7 6 7 5 7 6 7 4 L 7 6 7 5 7 6 7, symmetric about the middle, and the row L holds bits 0 to 3 in a symmetric pattern of pairs;
 - PMOS mirrors: four rows of 28 units of 4/2 each, input and output units alternating in the two middle rows, end dummies;
-- mirror 3: input and output units alternating, second row of each pair mirrored;
+- mirror 3: input and output units alternating, second row of each pair mirrored; the two cascode rows in a p-well isolated by deep n-well (the kit's deep n-well region with its n-well ring on vdd), whose taps go to a3;
 - the two 30 um MIM capacitors to the right of their mirrors, joined on m4.
 
 signoff/ota_prog.toml (kind analog, four corners) holds DRC, LVS, the extraction and one row on ota_prog alone: its transconductance at the 1 MHz word, which the trim needs above 100 uS. The planted fault tests/faults/layout_mirror_output_unit.patch draws each mirror's output units on the input net, and LVS catches it.

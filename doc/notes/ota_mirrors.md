@@ -4,7 +4,7 @@
 
 The first level shift biased both followers from the 1 uA reference at a fixed 2 uA. The mirror's current density spans more than 200 to 1 over the DAC words and the two ranges, so in the low range the PMOS diode's Vsg fell to within one follower Vgs of the rail. The input sides of mirrors 1 and 2 were left with 32 to 231 mV at the 10 kHz word, which is triode in weak inversion. Mirror 1 then gave 1.48 times its input at ss_hot, the two current paths disagreed by up to 67 %, and ota_prog showed -19.5 mV of offset at ss_hot. That one fault moved the low range against the high range with the corner and capped the 10 kHz swing with second harmonic.
 
-Fix: each follower now sinks 16 tail units on vbt, so its Vgs tracks the mirror's current density. A 40/1 follower keeps its Vgs low. The input sides keep at least 0.20 V at every corner and word of both ranges (0.26 V at ss_hot, where 5 UT is 154 mV). Mirror 3 is a cascode mirror, so its drains sit at the same voltage, and the mirror 1 and mirror 2 outputs both see 0.4 to 0.6 V. With ota_prog alone the two paths agree within 0.7 % at the 1 MHz word at every corner. At the top high-range word at ss_cold, mirror 2's output is squeezed by n3 and the paths differ by about 5 %. Those runs are in scratch decks built like `bench.ota_deck` (schematic).
+Fix: each follower now sinks 16 tail units on vbt, so its Vgs tracks the mirror's current density. A 40/1 follower keeps its Vgs low. The input sides kept at least 0.20 V at every corner and word of both ranges in the ota_prog of that fix (0.26 V at ss_hot, where 5 UT is 154 mV). In the present schematic, with the later mirror 3 and range switches, an operating-point check of the filter at six settings gives 189 mV at ss_hot, low-range code 0, still above 5 UT. Mirror 3 is a cascode mirror, so its drains sit at the same voltage, and the mirror 1 and mirror 2 outputs both see 0.4 to 0.6 V. With ota_prog alone the two paths agree within 0.7 % at the 1 MHz word at every corner. At the top high-range word at ss_cold, mirror 2's output is squeezed by n3 into triode and the paths differ by 6 to 7 % (doc/notes/step_top.md). Those runs are in scratch decks built like `bench.ota_deck` (schematic).
 
 ## Failure: the level-shift loops rang
 

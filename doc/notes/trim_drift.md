@@ -6,6 +6,8 @@ The trim measures one cutoff at the reference code near 100 kHz and steps from t
 
 The steps bench's sweeps at tt and at ss_cold show the cutoff ratio between the corners moving smoothly with the code. It is 0.967 from code 0 to about 30 and rises to 1.010 at code 54, with no jump at an exponent boundary. The decade from the reference code to the 1 MHz or 10 kHz setting therefore drifts by about 4 % at ss_cold. Rounding to the nearest code adds up to half a step, 2.6 %. The likely cause is that at high tail current and low temperature the pair's Gm rises faster with current than at tt, as the pair moves further out of weak inversion. That has not been checked yet with a run of ota_prog alone.
 
+With mirror 3's cascodes in their own p-well and the law anchored again, the trim to 10 kHz reads -6.07 % and the trim to 1 MHz +5.14 % at ss_cold (`signoff run signoff/biquad.toml`, extracted ota_prog), and both are within 1.9 % at the other corners. The model bench's parameters show where the drift comes from. From high-range code 7 to code 54, ota_prog's Gm rises 3.1 % more at ss_cold than at tt, and the filter's cutoff 4.5 % more. From code 7 to code 30 the two corners agree within 0.3 %, so the drift sits in the upper codes, where the pair leaves weak inversion (model bench, doc/codemap.csv, before the p-well fix).
+
 ## Attempts
 
 1. A ratio table from the geometric mean of the four corners' sweeps in place of the typical sweep, evaluated on the cutoffs of the steps bench (clean-clone CI run on the extracted ota_prog, computed outside CI). The trim to 10 kHz at ff_cold improved from -3.75 to +1.36 %, but ss_cold stayed at -5.04 % (10 kHz) and +4.61 % (1 MHz), and the low-range trim to 100 kHz at tt went from +2.60 to -2.56 %. The drift at ss_cold has the opposite sign to that at the other corners, so no one table serves all four. With each corner's own table the worst error would be 2.65 %, which is the rounding to the nearest code alone. Not kept.
