@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot model codemap test logic law ratio-table demo signoff clean
+.PHONY: all rtl layout layout-plot model codemap datasheet test logic law ratio-table demo signoff clean
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: rtl layout model
@@ -27,6 +27,13 @@ build/model/%.osdi: model/%.va
 # code map of both ranges on the model at every corner (doc/codemap.csv and .png)
 codemap: rtl layout model
 	$(PYTHON) tools/make_codemap.py
+
+# datasheet tables and plots from a finished signoff run (RUN names it in the tables)
+SPEC ?= build/signoff/biquad/spec
+RUN ?= signoff run signoff/biquad.toml
+datasheet:
+	$(PYTHON) tools/plot_datasheet.py $(SPEC)
+	$(PYTHON) tools/make_datasheet_table.py $(SPEC) "$(RUN)"
 
 # ota_prog drawn by its Magic script, extracted by signoff, parallel units merged
 layout: build/layout/ota_prog.spice

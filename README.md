@@ -18,31 +18,35 @@ thule-biquad is a digitally programmable second-order gm-C Butterworth lowpass (
 | buffer | cells/buffer.spice | two-stage Miller buffer, level-shifted load, NMOS second stage |
 | biquad_core | cells/biquad_core.spice | the filter, included by the decks |
 | biquad_ctrl | rtl/biquad_ctrl.sv | control registers, trim adders, fine law |
+| model | model/ota.va, model/buffer.va, model/biquad.spice | Verilog-A transconductor and buffer, and the filter built from them, with parameters fitted per code and corner from ota_prog and the buffer alone |
+
+The datasheet is doc/datasheet.md.
 
 ## Results
 
-ota_prog is drawn (layout/ota_prog.tcl), and every figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. None comes from the model, which does not exist yet. The table and the paragraphs after it are from the `signoff run signoff/biquad.toml` that `.ci/run` made on a fresh clone (four corners, 20 mismatch samples at tt; the whole CI took about 15 minutes on 8 cores; every failed row is on the pending list, so the verdict is SIGNOFF OPEN). The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The table and the paragraphs after it are from `signoff run signoff/biquad.toml` on commit ad43ac2 (four corners, 20 mismatch samples at tt; about 15 minutes on 8 cores; the two trim rows that miss are on the pending list, so the verdict is SIGNOFF OPEN). doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|
-| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.13 | -0.20 | -0.10 | -0.11 | whole |
-| gain at 5 MHz, same run (dB) | -31.7 | -33.7 | -25.9 | -32.6 | whole |
-| cutoff of the lowest and highest code (kHz) | 6.66, 1535 | 5.04, 1148 | 9.15, 2255 | 6.35, 1591 | ac |
-| Q at the 1 MHz and 10 kHz settings | 0.697, 0.738 | 0.695, 0.733 | 0.700, 0.743 | 0.703, 0.728 | ac |
-| smallest and largest code step (%) | 3.97, 5.56 | 3.84, 5.67 | 3.75, 5.67 | 4.39, 6.29 | steps |
-| cutoff after trim to 100 kHz, low and high range (%) | +2.60, +1.11 | -1.49, -1.76 | +0.03, -0.82 | +2.85, +1.13 | trim |
-| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | -0.36, -0.16 | +2.28, -2.05 | -3.75, -0.37 | -5.04, +4.61 | trim |
-| THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -46.3 | -45.2 | -45.7 | -42.8 | thd |
-| dynamic range at the 1 MHz and 10 kHz settings (dB) | 56.2, 50.6 | 55.7, 50.6 | 56.0, 50.6 | 55.7, 50.2 | dr |
-| step overshoot of ota_prog, worst of four codes (%) | 4.3 | 12.6 | 5.2 | 7.6 | ota_step |
+| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.14 | -0.21 | -0.10 | -0.11 | whole |
+| gain at 5 MHz, same run (dB) | -31.8 | -33.8 | -25.9 | -32.7 | whole |
+| cutoff of the lowest and highest code (kHz) | 6.57, 1537 | 4.96, 1150 | 9.06, 2260 | 6.30, 1580 | ac |
+| Q at the 1 MHz and 10 kHz settings | 0.700, 0.731 | 0.698, 0.726 | 0.701, 0.736 | 0.705, 0.725 | ac |
+| smallest and largest code step (%) | 3.87, 5.54 | 3.91, 5.75 | 3.70, 5.56 | 4.25, 5.64 | steps |
+| cutoff after trim to 100 kHz, low and high range (%) | -2.34, +0.44 | -1.26, +2.12 | +0.02, -1.84 | -2.25, 0.00 | trim |
+| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | -1.83, -0.02 | +1.20, -1.74 | +0.11, -0.73 | -6.07, +5.14 | trim |
+| THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -46.2 | -44.6 | -45.8 | -43.4 | thd |
+| dynamic range at the 1 MHz and 10 kHz settings (dB) | 56.2, 50.7 | 55.5, 50.7 | 56.0, 50.7 | 55.9, 50.3 | dr |
+| step overshoot of ota_prog, worst of four codes (%) | 4.1 | 13.5 | 5.8 | 4.8 | ota_step |
 | buffer phase margin into 5 pF (deg) | 79 | 84 | 74 | 87 | buffer |
-| supply current at the 1 MHz setting (mA) | 0.580 | | | | idd |
+| model cutoff against the transistors, largest error (%) | 1.01 | 0.89 | 1.13 | 1.70 | model |
+| supply current at the 1 MHz setting (mA) | 0.597 | | | | idd |
 
-Over 20 mismatch samples at tt, Q spans 0.686 to 0.708 at the 1 MHz setting and 0.713 to 0.762 at the 10 kHz setting, and the smallest code step is 2.24 %. The largest code step misses its 6 % at ss_cold, at the two top codes of the high range (6.29 and 6.28 %), and is listed in signoff/pending (doc/notes/step_top.md). The control logic's bench has 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.97 ns of setup slack and 0.24 ns of hold slack.
+Over 20 mismatch samples at tt, Q spans 0.688 to 0.708 at the 1 MHz setting and 0.709 to 0.754 at the 10 kHz setting, and the smallest code step is 2.25 %. The trims to 10 kHz and 1 MHz miss their ±4 % at ss_cold and are listed in signoff/pending (doc/notes/trim_drift.md). The cutoff reaches 1150 kHz at ss_hot, short of the 1.5 MHz stretch row, and Q stays within the 5 % stretch rows at every corner. The control logic's bench has 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.96 ns of setup slack and 0.20 ns of hold slack.
 
 ### ota_prog alone
 
-`signoff run signoff/ota_prog.toml` (kind analog, four corners, same CI run) passes: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and a transconductance at the 1 MHz word of 117.2 uS (ss_hot) to 168.2 uS, against the 100 uS that the trim needs (extracted). The cell is 38,700 um2. The planted layout fault, an output unit of each mirror drawn on the input net, is caught by LVS. doc/notes/layout.md describes the floorplan and the matching, and doc/ota_prog_layout.png shows it.
+`signoff run signoff/ota_prog.toml` (kind analog, four corners, on the same commit) passes: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and a transconductance at the 1 MHz word of 119.4 uS (ss_hot) to 171.6 uS, against the 100 uS that the trim needs (extracted). The cell is 39,333 um2. The planted layout fault, an output unit of each mirror drawn on the input net, is caught by LVS. doc/notes/layout.md describes the floorplan and the matching, and doc/ota_prog_layout.png shows it.
 
 ### Untrimmed cutoff spread
 
@@ -50,16 +54,16 @@ The cutoff at a fixed code moves with process, supply and temperature, and the t
 
 | Setting | tt | ss_hot | ff_cold | ss_cold | Spread |
 |---|---|---|---|---|---|
-| 1 MHz setting (high, code 54), kHz | 998.4 | 753.2 | 1416.5 | 992.1 | -25 % to +42 % |
-| 10 kHz setting (low, code 8), kHz | 9.96 | 7.56 | 13.64 | 9.50 | -24 % to +37 % |
-| high-range reference (code 7), kHz | 101.1 | 76.0 | 139.3 | 96.0 | -25 % to +38 % |
-| low-range reference (code 54), kHz | 97.4 | 74.3 | 136.5 | 97.4 | -24 % to +40 % |
+| 1 MHz setting (high, code 54), kHz | 999.9 | 753.7 | 1420 | 998.4 | -25 % to +42 % |
+| 10 kHz setting (low, code 8), kHz | 9.82 | 7.44 | 13.47 | 9.39 | -24 % to +37 % |
+| high-range reference (code 7), kHz | 100.4 | 75.5 | 138.5 | 95.7 | -25 % to +38 % |
+| low-range reference (code 54), kHz | 97.7 | 74.3 | 137.1 | 97.8 | -24 % to +40 % |
 
 The fine law comes from `make law` and the ratio table from `make ratio-table`, both simulations at tt with the extracted ota_prog (`make layout`). The rows not yet met, and the parts not yet built, are listed in signoff/pending, which CI prints.
 
 ## Tools and set-up
 
-The project needs the SKY130 PDK under PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, OpenROAD-flow-scripts and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs the SKY130 PDK under PDK_ROOT, ngspice 45 with d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic, KLayout, OpenROAD-flow-scripts and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh machine two commands do the set-up and the main job:
 
@@ -68,4 +72,4 @@ python3 -m pip install -e '.[test,plot]' && make demo     # the whole filter at 
 python3 -m pip install -e '.[test,plot]' && make test     # the tests
 ```
 
-`make demo` draws and extracts ota_prog (`make layout`: its GDS and netlists stay in build/layout) and writes build/response_tt.png. CI (.ci/run) installs what it uses, builds from source, runs the tests and then `signoff run` on every configuration in signoff/.
+`make demo` draws and extracts ota_prog (`make layout`: its GDS and netlists stay in build/layout) and writes build/response_tt.png. `make model` compiles the Verilog-A model into build/model, and `make codemap` runs the model at all 128 settings and every corner into doc/codemap.csv and doc/codemap.png, about five minutes on 8 cores. The datasheet's tables and plots come from a `signoff run signoff/biquad.toml` through `make datasheet` (tools/make_datasheet_table.py and tools/plot_datasheet.py). CI (.ci/run) installs what it uses, builds from source, runs the tests and then `signoff run` on every configuration in signoff/.
