@@ -64,7 +64,7 @@ logic: rtl
 law:
 	$(PYTHON) tools/make_law.py
 
-# ratio table from the typical transistor sweep (writes data/ratio_table.json)
+# ratio tables from typical transistor sweeps at -40, 27 and 85 C (writes data/ratio_table*.json)
 ratio-table:
 	$(PYTHON) tools/make_ratio_table.py
 

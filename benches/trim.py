@@ -1,7 +1,8 @@
 """trim: cutoff at the reference code, trim procedure with the ratio table, cutoff at the returned code.
 
-Every target is trimmed from the one measured cutoff of its range, and the
-returned code is written with zero offset.
+Every target is trimmed from the one measured cutoff of its range, with the
+ratio table at the corner's temperature, and the returned code is written
+with zero offset.
 """
 import sys
 
@@ -10,7 +11,7 @@ from thule_biquad import bench, trim
 TARGETS = {"low": (100e3, 10e3), "high": (100e3, 1e6)}
 
 header, netlist, run = bench.environment()
-table = trim.load_table(bench.root() / "data" / "ratio_table.json")
+table = trim.table_at(bench.ratio_tables(), bench.header_temperature(header))
 digest = trim.netlist_digest(bench.netlists() + bench.law_files())
 
 # production measurement at the reference codes
@@ -34,4 +35,5 @@ for (rng, target), code in chosen.items():
     print(f"{rng}{label}_err_pct = {error:.4g}")
 for rng in TARGETS:
     print(f"{rng}_reference_khz = {measured[rng] / 1e3:.5g}")
+print(f"table_temperature_c = {bench.header_temperature(header):g}")
 sys.exit(0)

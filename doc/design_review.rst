@@ -162,3 +162,7 @@ ota_prog was then drawn and placed back, and every row now runs on its extracted
      - serious
      - the same fix
      - model_agreement 1.70 % worst (ss_cold, code 63)
+   * - trim to 10 kHz 6.1 % low and to 1 MHz 5.1 % high at ss_cold, from the 27 C ratio table (doc/notes/trim_drift.md)
+     - serious
+     - ratio tables at -40, 27 and 85 C, and the trim takes the table at the test temperature
+     - trim_low_10k and trim_high_1m within 3.4 % at every corner

@@ -48,3 +48,20 @@ def test_missing_or_garbled_rows_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no operating points"):
         bench.check_operating_points(tmp_path)
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.param MC_MM_SWITCH=0\n.temp -40\n.param vdd=1.62\n")
+    assert bench.header_temperature(header) == -40
+    header.write_text(".temp 85\n")
+    assert bench.header_temperature(header) == 85
+    for text in ("* no temperature\n", ".temp 27\n.temp 85\n", ".temp hot\n"):
+        header.write_text(text)
+        with pytest.raises(bench.BenchError):
+            bench.header_temperature(header)
+
+
+def test_typical_folder_sets_its_temperature(tmp_path):
+    header, _ = bench.typical_folder(tmp_path, [], temperature=-40)
+    assert bench.header_temperature(header) == -40

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from thule_biquad.trim import (RangeTable, TableError, TrimError, compare_tables, load_table, main,
+from thule_biquad.trim import (RangeTable, TableError, TrimError, compare_tables, load_table, main, table_at,
                                nearest_code, netlist_digest, range_from_cutoffs, trim_code, write_table)
 
 STEP = 1.052
@@ -238,3 +238,51 @@ def test_trim_needs_loaded_table():
 def test_range_from_garbled_cutoffs(cutoffs, message):
     with pytest.raises(TableError, match=message):
         range_from_cutoffs(cutoffs, 9, "tt", DIGEST)
+
+
+# tables at the test temperature
+
+def warm_and_cold():
+    return {-40: {"low": ideal(54, step=1.06), "high": ideal(9, step=1.06)},
+            27: {"low": ideal(54, step=1.05), "high": ideal(9, step=1.05)},
+            85: {"low": ideal(54, step=1.04), "high": ideal(9, step=1.04)}}
+
+
+def test_table_at_a_table_temperature_is_that_table():
+    tables = warm_and_cold()
+    assert table_at(tables, -40)["high"].ratios == tables[-40]["high"].ratios
+    assert table_at(tables, 85)["low"].ratios == tables[85]["low"].ratios
+
+
+def test_table_between_temperatures_is_interpolated_on_a_log_scale():
+    tables = warm_and_cold()
+    halfway = table_at(tables, -6.5)["high"]
+    assert halfway.ratios[9] == 1.0
+    assert halfway.ratios[10] == pytest.approx(math.sqrt(1.06 * 1.05), rel=1e-12)
+    assert halfway.ratios[0] == pytest.approx(math.sqrt(1.06 ** -9 * 1.05 ** -9), rel=1e-12)
+    # a cold part trimmed from the cold table, not the typical one
+    assert trim_code(table_at(tables, -40), "high", 9, 100e3, 1e6) == 9 + round(math.log(10) / math.log(1.06))
+    assert trim_code(table_at(tables, 27), "high", 9, 100e3, 1e6) == 9 + round(math.log(10) / math.log(1.05))
+
+
+def test_table_at_fails_outside_the_span_or_on_garbage():
+    tables = warm_and_cold()
+    for temperature in (-41, 86):
+        with pytest.raises(TrimError, match="outside"):
+            table_at(tables, temperature)
+    for temperature in (float("nan"), "27", True, None):
+        with pytest.raises(TrimError):
+            table_at(tables, temperature)
+    with pytest.raises(TrimError):
+        table_at({}, 27)
+
+
+def test_tables_must_share_reference_and_netlists():
+    tables = warm_and_cold()
+    tables[85]["high"] = ideal(10, step=1.04)
+    with pytest.raises(TableError, match="high"):
+        table_at(tables, 27)
+    tables = warm_and_cold()
+    tables[-40]["low"] = ideal(54, step=1.06, digest=hashlib.sha256(b"other").hexdigest())
+    with pytest.raises(TableError, match="low"):
+        table_at(tables, 27)

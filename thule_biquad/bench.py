@@ -31,6 +31,9 @@ TT_HEADER = "* tt, 1.8 V, 27 C\n" + "".join(f".param {name}\n" for name in (
 .param vdd = 1.8
 """
 
+# ratio tables at typical process and 1.8 V, by the temperature that they were made at
+RATIO_TABLES = {-40: "data/ratio_table_m40c.json", 27: "data/ratio_table.json", 85: "data/ratio_table_85c.json"}
+
 # typical cutoffs that fix the sweep windows
 LOW_10K_CODE = 8
 HIGH_1M_CODE = 54
@@ -229,16 +232,32 @@ def ratio_table(cutoffs, corner):
             for rng, values in cutoffs.items()}
 
 
-def typical_folder(folder, cells):
+def typical_folder(folder, cells, temperature=27):
     """Header and cell netlists of a typical run outside signoff, written into folder.
 
     A drawn cell comes from its extracted netlist, as in signoff's runs. Returns the paths of the two files, for filter_deck or ota_deck.
     """
     folder = Path(folder)
     header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text(TT_HEADER)
+    header.write_text(TT_HEADER.replace(".temp 27\n", f".temp {temperature:g}\n"))
     netlist.write_text("".join(cell_netlist(name).read_text() for name in cells))
     return header, netlist
+
+
+def header_temperature(header):
+    """The temperature in C that a simulation header sets with .temp."""
+    found = re.findall(r"^\s*\.temp\s+(\S+)\s*$", Path(header).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"{header}: {len(found)} .temp lines, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{header}: .temp {found[0]!r} is not a number") from None
+
+
+def ratio_tables():
+    """The committed ratio tables, by temperature."""
+    return {temperature: trim.load_table(root() / path) for temperature, path in RATIO_TABLES.items()}
 
 
 def measured_cutoff(path):

@@ -183,6 +183,49 @@ def compare_tables(old, new, tolerance_pct=0.1):
     return worst
 
 
+# Tables at the test temperature
+
+def table_at(tables, temperature):
+    """The ratio table at a test temperature, from tables made at several.
+
+    tables maps a temperature in C to a table from load_table. Between two of
+    them each ratio is interpolated linearly in temperature on a log scale, so
+    every range keeps its reference code at 1 and stays increasing. The tables
+    must share their reference codes and digests, and the temperature must lie
+    within their span.
+    """
+    if not isinstance(tables, dict) or not tables:
+        raise TrimError("no ratio tables to choose from")
+    temperature = _number(temperature, "temperature")
+    known = sorted(tables)
+    for rng in RANGES:
+        references = {tables[t][rng].reference_code for t in known}
+        digests = {tables[t][rng].digest for t in known}
+        if len(references) != 1 or len(digests) != 1:
+            raise TableError(f"{rng}: the ratio tables disagree on their reference code or netlists")
+    if not known[0] <= temperature <= known[-1]:
+        raise TrimError(f"temperature {temperature:g} C is outside the tables' {known[0]:g} to {known[-1]:g} C")
+    upper = next(t for t in known if t >= temperature)
+    lower = max(t for t in known if t <= temperature)
+    if upper == lower:
+        return dict(tables[lower])
+    weight = (temperature - lower) / (upper - lower)
+    result = {}
+    for rng in RANGES:
+        low, high = tables[lower][rng], tables[upper][rng]
+        ratios = tuple(math.exp((1 - weight) * math.log(a) + weight * math.log(b))
+                       for a, b in zip(low.ratios, high.ratios))
+        corner = f"{low.corner} to {high.corner} at {temperature:g} C"
+        result[rng] = RangeTable(low.reference_code, corner, low.digest, ratios)
+    return result
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TrimError(f"{name}: not a finite number ({value!r})")
+    return float(value)
+
+
 # Trim
 
 def nearest_code(candidates, target_fc):

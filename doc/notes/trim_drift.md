@@ -1,5 +1,7 @@
 # Trim to 10 kHz and 1 MHz at ss_cold
 
+The trim rows are met since the second attempt below, ratio tables at the test temperature. The history follows.
+
 The trim measures one cutoff at the reference code near 100 kHz and steps from there with the ratio table, which is made at tt. At ss_cold the trim to 1 MHz lands 5.08 % high and the trim to 10 kHz 5.07 % low, against ±4 % (clean-clone `.ci/run`, trim bench, schematic). The 100 kHz targets stay within 2.4 % at every corner.
 
 ## Cause
@@ -12,6 +14,8 @@ With mirror 3's cascodes in their own p-well and the law anchored again, the tri
 
 1. A ratio table from the geometric mean of the four corners' sweeps in place of the typical sweep, evaluated on the cutoffs of the steps bench (clean-clone CI run on the extracted ota_prog, computed outside CI). The trim to 10 kHz at ff_cold improved from -3.75 to +1.36 %, but ss_cold stayed at -5.04 % (10 kHz) and +4.61 % (1 MHz), and the low-range trim to 100 kHz at tt went from +2.60 to -2.56 %. The drift at ss_cold has the opposite sign to that at the other corners, so no one table serves all four. With each corner's own table the worst error would be 2.65 %, which is the rounding to the nearest code alone. Not kept.
 
+2. Ratio tables at the test temperature. `make ratio-table` sweeps the filter at typical process and 1.8 V at -40, 27 and 85 C, and the 27 C table keeps choosing the reference codes. The trim takes the table at the temperature of the part under test, interpolated on a log scale between the two nearest tables (`trim.table_at`), since a production trim knows its test temperature. The drift left is that of process and supply, at most 1.2 % from the reference to either target. The trim bench then gives, at tt, ss_hot, ff_cold and ss_cold, -1.83, +1.20, +0.11 and -0.93 % for 10 kHz and -0.02, +3.39, -0.73 and -0.16 % for 1 MHz (extracted ota_prog). The 100 kHz targets are unchanged, because their codes sit next to the reference. Kept.
+
 ## Fix
 
-None yet. The row stays pending. Before the redesign of ota_prog the same trim gave +3.84 % at ss_cold. A fix has to make the Gm's dependence on tail current the same across temperature over the top half of the codes, for example with a pair that stays in one inversion region over a range.
+The ratio tables at -40, 27 and 85 C, as in the second attempt. CI rebuilds and compares only the 27 C table (the steps bench at tt). The other two carry the same digest of the netlists and the law, so the trim refuses them once a netlist changes.
