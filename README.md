@@ -24,7 +24,7 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The table and the paragraphs after it are from `signoff run signoff/biquad.toml` on commit ad43ac2 (four corners, 20 mismatch samples at tt; about 15 minutes on 8 cores; the two trim rows that miss are on the pending list, so the verdict is SIGNOFF OPEN). doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The table and the paragraphs after it are from the `.ci/run` of commit b0fd87d on a fresh clone (four corners, 20 mismatch samples at tt; 853 s on 8 cores), whose verdicts were SIGNOFF PASS for signoff/biquad.toml and for signoff/ota_prog.toml. signoff/pending is empty. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes fro
 | Q at the 1 MHz and 10 kHz settings | 0.700, 0.731 | 0.698, 0.726 | 0.701, 0.736 | 0.705, 0.725 | ac |
 | smallest and largest code step (%) | 3.87, 5.54 | 3.91, 5.75 | 3.70, 5.56 | 4.25, 5.64 | steps |
 | cutoff after trim to 100 kHz, low and high range (%) | -2.34, +0.44 | -1.26, +2.12 | +0.02, -1.84 | -2.25, 0.00 | trim |
-| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | -1.83, -0.02 | +1.20, -1.74 | +0.11, -0.73 | -6.07, +5.14 | trim |
+| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | -1.83, -0.02 | +1.20, +3.39 | +0.11, -0.73 | -0.93, -0.16 | trim |
 | THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -46.2 | -44.6 | -45.8 | -43.4 | thd |
 | dynamic range at the 1 MHz and 10 kHz settings (dB) | 56.2, 50.7 | 55.5, 50.7 | 56.0, 50.7 | 55.9, 50.3 | dr |
 | step overshoot of ota_prog, worst of four codes (%) | 4.1 | 13.5 | 5.8 | 4.8 | ota_step |
@@ -42,7 +42,7 @@ ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes fro
 | model cutoff against the transistors, largest error (%) | 1.01 | 0.89 | 1.13 | 1.70 | model |
 | supply current at the 1 MHz setting (mA) | 0.597 | | | | idd |
 
-Over 20 mismatch samples at tt, Q spans 0.688 to 0.708 at the 1 MHz setting and 0.709 to 0.754 at the 10 kHz setting, and the smallest code step is 2.25 %. The trims to 10 kHz and 1 MHz miss their ±4 % at ss_cold and are listed in signoff/pending (doc/notes/trim_drift.md). The cutoff reaches 1150 kHz at ss_hot, short of the 1.5 MHz stretch row, and Q stays within the 5 % stretch rows at every corner. The control logic's bench has 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.96 ns of setup slack and 0.20 ns of hold slack.
+Over 20 mismatch samples at tt, Q spans 0.688 to 0.708 at the 1 MHz setting and 0.709 to 0.754 at the 10 kHz setting, and the smallest code step is 2.25 %. Every trim takes the ratio table at the corner's temperature (doc/notes/trim_drift.md). Q stays within the 5 % stretch rows at every corner. The cutoff reaches 1150 kHz at ss_hot, short of the 1.5 MHz stretch row. Reaching it would take about 1.5 times the tail current at the top codes, where the tail units already sit near triode, and a span per range that the 6 % step limit leaves no room for, because the high range's bottom code is pinned by the 100 kHz trim at ff_cold. The control logic's bench has 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.96 ns of setup slack and 0.20 ns of hold slack.
 
 ### ota_prog alone
 
@@ -59,7 +59,7 @@ The cutoff at a fixed code moves with process, supply and temperature, and the t
 | high-range reference (code 7), kHz | 100.4 | 75.5 | 138.5 | 95.7 | -25 % to +38 % |
 | low-range reference (code 54), kHz | 97.7 | 74.3 | 137.1 | 97.8 | -24 % to +40 % |
 
-The fine law comes from `make law` and the ratio table from `make ratio-table`, both simulations at tt with the extracted ota_prog (`make layout`). The rows not yet met, and the parts not yet built, are listed in signoff/pending, which CI prints.
+The fine law comes from `make law` at tt and the ratio tables from `make ratio-table` at typical process and -40, 27 and 85 C, all with the extracted ota_prog (`make layout`). A row that is not met, or a part that is not built, is listed in signoff/pending, which CI prints.
 
 ## Tools and set-up
 
