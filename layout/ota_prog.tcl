@@ -107,7 +107,7 @@ proc row {kind w l units {gap 0.5} {body ""}} {
     set ROWW [expr {max($ROWW, $width)}]
     lappend ROWS [dict create kind $kind u $u pitch $pitch units $units \
         gnets $gnets snets $snets gy $gy sy $sy oy $oy ytap $ytap supply $supply \
-        coly0 $coly0 coly1 $coly1 top $top]
+        coly0 $coly0 coly1 $coly1 top $top body $body]
     foreach net $gnets y $gy {trunk_use $net $y}
     foreach net $snets y $sy {trunk_use $net $y}
     trunk_use $supply $ytap
@@ -241,7 +241,6 @@ set Y [expr {$DNW_Y0 + 1.53}]
 row nfet 8 0.5 [concat [list $DA] [lrepeat 20 {n3 n3 a3} {n3 out b3}] [list $DA]] 0.5 a3
 row nfet 8 0.5 [concat [list $DA] [lrepeat 20 {n3 b3 out} {n3 a3 n3}] [list $DA]] 0.5 a3
 set DNW_Y1 [expr {$Y - 0.5 + 1.53}]
-set DNW_UNITS 42
 trunk_use vdd [expr {$DNW_Y0 - 0.03}]
 set Y [expr {$DNW_Y1 + 1.3}]
 
@@ -311,8 +310,12 @@ load ota_prog
 foreach r $ROWS {draw_row $r}
 
 # deep n-well of the cascode rows, with the kit's n-well ring, tied to vdd at its bottom left
-set u [unit nfet 8 0.5]
-set dnx1 [expr {$XA + $DNW_UNITS * ([dict get $u dx1] - [dict get $u dx0] + 0.28) + 0.28 + 1.53}]
+set dnx1 0
+foreach r $ROWS {
+    if {[dict get $r body] ne ""} {
+        set dnx1 [expr {max($dnx1, $XA + [llength [dict get $r units]] * [dict get $r pitch] + 0.28 + 1.53)}]
+    }
+}
 box values [expr {$XA - 1.53}]um ${DNW_Y0}um ${dnx1}um ${DNW_Y1}um
 sky130::deep_nwell_draw
 set ry [expr {$DNW_Y0 - 0.03}]

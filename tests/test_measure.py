@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thule_biquad.measure import (MeasurementError, cutoff, dr_db, fit_q, integrated_noise,
+from thule_biquad.measure import (MeasurementError, cutoff, dr_db, fit_q, harmonic_levels_dbc, integrated_noise,
                                   read_wrdata, steps, swing_for_thd, thd)
 
 CASES = Path(__file__).parent / "cases"
@@ -174,6 +174,26 @@ def test_thd_single_harmonic():
     f0 = 2e5
     t = uneven_time(f0, 12, 100)
     assert thd(t, tone(t, f0, {2: -46}), f0, 8) == pytest.approx(-46, abs=0.1)
+
+
+@pytest.mark.parametrize("levels", [{2: -40, 3: -60}, {2: -60, 3: -40}])
+def test_harmonic_levels_known_answer(levels):
+    f0 = 2e5
+    t = uneven_time(f0, 30, 200)
+    found = harmonic_levels_dbc(t, tone(t, f0, levels), f0, 10, harmonics=4)
+    assert found[0] == 0
+    assert found[1] == pytest.approx(levels[2], abs=0.1)
+    assert found[2] == pytest.approx(levels[3], abs=0.1)
+    assert found[3] < -100
+
+
+def test_harmonic_levels_fail_without_fundamental_or_points():
+    f0 = 2e5
+    t = uneven_time(f0, 30, 200)
+    with pytest.raises(MeasurementError, match="fundamental"):
+        harmonic_levels_dbc(t, tone(t, 2 * f0, {}), f0, 10)
+    with pytest.raises(MeasurementError, match="points"):
+        harmonic_levels_dbc(uneven_time(f0, 30, 20), tone(uneven_time(f0, 30, 20), f0, {2: -40}), f0, 10)
 
 
 def test_thd_incoherent_window_fails():

@@ -34,6 +34,12 @@ TT_HEADER = "* tt, 1.8 V, 27 C\n" + "".join(f".param {name}\n" for name in (
 # ratio tables at typical process and 1.8 V, by the temperature that they were made at
 RATIO_TABLES = {-40: "data/ratio_table_m40c.json", 27: "data/ratio_table.json", 85: "data/ratio_table_85c.json"}
 
+# operating point of the filter decks
+OPTRAN = """* a settled transient, 4 ms, where Newton, gmin and source stepping fail:
+* the default 10 us leaves the integrators far from vcm
+optran 1 1 1 1u 4m 0
+"""
+
 # typical cutoffs that fix the sweep windows
 LOW_10K_CODE = 8
 HIGH_1M_CODE = 54
@@ -107,6 +113,17 @@ def nominal_cutoff(rng, code):
     return 1e4 * STEP ** (code - LOW_10K_CODE)
 
 
+def control_section(control, setup=""):
+    """The deck's .control section: setup lines, wrdata with one scale and names, then control."""
+    return f""".control
+{setup}set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
 def filter_deck(title, header, netlist, control):
     """The filter with its bench source and load, around a .control section."""
     top = root()
@@ -128,16 +145,7 @@ Rsrc src vin 10k
 Cload vout 0 5p
 .param amp = 0 ftone = 1k
 
-.control
-* a settled transient, 4 ms, where Newton, gmin and source stepping fail:
-* the default 10 us leaves the integrators far from vcm
-optran 1 1 1 1u 4m 0
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+""" + control_section(control, setup=OPTRAN)
 
 
 def select(rng, code):
@@ -239,6 +247,8 @@ def typical_folder(folder, cells, temperature=27):
     """
     folder = Path(folder)
     header, netlist = folder / "header.spice", folder / "cells.spice"
+    if TT_HEADER.count(".temp 27\n") != 1:
+        raise BenchError("the typical header has no single .temp line to set")
     header.write_text(TT_HEADER.replace(".temp 27\n", f".temp {temperature:g}\n"))
     netlist.write_text("".join(cell_netlist(name).read_text() for name in cells))
     return header, netlist
@@ -290,13 +300,7 @@ Vin inp vcm dc 0 ac 1
 Vout out 0 {{0.68*vdd}}
 Vunused ibuf 0 0.7
 
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+""" + control_section(control)
 
 
 def gm_lines(words, rng, output, frequency=1e3):

@@ -255,6 +255,25 @@ def _coherent_window(t, v, f0, periods, min_points_per_period):
     return spline(start + np.arange(samples) * (periods / f0) / samples), periods
 
 
+def _power_spectrum(t, v, f0, periods, min_points_per_period):
+    """Power by FFT bin of the coherent window, without DC; bin `periods` holds f0."""
+    uniform, periods = _coherent_window(t, v, f0, periods, min_points_per_period)
+    power = np.abs(np.fft.rfft(uniform) / uniform.size) ** 2
+    power[0] = 0
+    total = power.sum()
+    if total == 0 or power[periods] < 0.5 * total:
+        raise MeasurementError("fundamental missing: it carries less than half of the signal power")
+    return power, periods
+
+
+def harmonic_levels_dbc(t, v, f0, periods, harmonics=9, min_points_per_period=64):
+    """Level in dBc of harmonics 1 to `harmonics` of f0 in v, from the window that thd uses."""
+    power, periods = _power_spectrum(t, v, f0, periods, min_points_per_period)
+    levels = power[periods * np.arange(1, harmonics + 1)] / power[periods]
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(levels)
+
+
 def thd(t, v, f0, periods, harmonics=9, min_points_per_period=64, max_leakage_dbc=-60.0):
     """THD in dBc of v over the last `periods` periods of f0, harmonics 2 to `harmonics`.
 
@@ -265,16 +284,8 @@ def thd(t, v, f0, periods, harmonics=9, min_points_per_period=64, max_leakage_db
     has fewer than min_points_per_period samples per period, or when the
     fundamental does not carry most of the signal.
     """
-    uniform, periods = _coherent_window(t, v, f0, periods, min_points_per_period)
-    samples = uniform.size
-
-    spectrum = np.fft.rfft(uniform) / samples
-    power = np.abs(spectrum) ** 2
-    power[0] = 0
+    power, periods = _power_spectrum(t, v, f0, periods, min_points_per_period)
     fundamental = power[periods]
-    total = power.sum()
-    if total == 0 or fundamental < 0.5 * total:
-        raise MeasurementError("fundamental missing: it carries less than half of the signal power")
 
     bins = periods * np.arange(2, harmonics + 1)
     distortion = power[bins].sum()

@@ -80,13 +80,7 @@ x_buf bin bout bout ibuf vdd 0 buffer
 Cwire bout 0 30f
 Cload bout 0 5p
 
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+""" + bench.control_section(control)
 
 
 def block_lines(rng, code, output):
@@ -246,15 +240,7 @@ Vsig src vcm dc 0 ac 1
 Rsrc src vin 10k
 Cload vout 0 5p
 
-.control
-pre_osdi {ota}
-pre_osdi {buffer}
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+""" + bench.control_section(control, setup=f"pre_osdi {ota}\npre_osdi {buffer}\n")
 
 
 def model_lines(rng, code, ota, buffer, output):

@@ -246,11 +246,10 @@ def nearest_code(candidates, target_fc):
 
 
 def _frequency(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TrimError(f"{name}: not a number ({value!r})")
-    if not math.isfinite(value) or value <= 0:
+    value = _number(value, name)
+    if value <= 0:
         raise TrimError(f"{name}: must be positive and finite, got {value!r}")
-    return float(value)
+    return value
 
 
 def predicted_cutoffs(table, rng, measured_code, measured_fc):

@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from thule_biquad.measure import _coherent_window, read_wrdata  # noqa: E402
+from thule_biquad.measure import harmonic_levels_dbc, read_wrdata  # noqa: E402
 
 spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/biquad/spec")
 out = Path("doc")
@@ -35,10 +35,8 @@ save(figure, "datasheet_response.png")
 
 # THD spectrum, 200 mVpp at 200 kHz, 1 MHz setting
 data = read_wrdata(spec / "thd" / "tt" / "thd.dat")
-uniform, periods = _coherent_window(data["time"], data["v(vout)"] - data["v(vcm)"], 200e3, 4, 64)
-spectrum = np.abs(np.fft.rfft(uniform)) / uniform.size * 2
 harmonics = np.arange(1, 10)
-level = 20 * np.log10(spectrum[periods * harmonics] / spectrum[periods])
+level = np.maximum(harmonic_levels_dbc(data["time"], data["v(vout)"] - data["v(vcm)"], 200e3, 4), -150)
 figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
 axis.bar(harmonics * 200, level - level.min() + 5, bottom=level.min() - 5, width=60)
 axis.set_xlabel("frequency (kHz)")
