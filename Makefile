@@ -35,7 +35,8 @@ datasheet:
 	$(PYTHON) tools/plot_datasheet.py $(SPEC)
 	$(PYTHON) tools/make_datasheet_table.py $(SPEC) "$(RUN)"
 
-# ota_prog drawn by its Magic script, extracted by signoff, parallel units merged
+# ota_prog drawn by its Magic script, extracted by signoff, parallel units merged,
+# and its unit counts compared exactly with the schematic
 layout: build/layout/ota_prog.spice
 
 build/layout/ota_prog.gds: layout/ota_prog.tcl
@@ -45,10 +46,14 @@ build/layout/ota_prog.gds: layout/ota_prog.tcl
 	@grep -q '^ota_prog: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout: the script did not finish"; exit 1; }
 	test -s $@
 
-build/layout/ota_prog.spice: build/layout/ota_prog.gds tools/merge_parallel.py cells/ota_prog.spice
+# signoff's LVS compares merged widths within 1 %, so one DAC unit drawn on the
+# wrong tail half passes it. A netlist whose unit counts differ is removed.
+build/layout/ota_prog.spice: build/layout/ota_prog.gds tools/merge_parallel.py tools/check_units.py cells/ota_prog.spice
 	rm -f build/extracted/ota_prog.spice
 	$(SIGNOFF) extract signoff/ota_prog.toml ota_prog -D merged=
-	$(PYTHON) tools/merge_parallel.py build/extracted/ota_prog.spice $@
+	$(PYTHON) tools/merge_parallel.py build/extracted/ota_prog.spice $@.new
+	$(PYTHON) tools/check_units.py cells/ota_prog.spice $@.new || { rm -f $@ $@.new; exit 1; }
+	mv $@.new $@
 
 # picture of the layout for the docs (doc/ota_prog_layout.png), with KLayout's Python
 layout-plot: build/layout/ota_prog.gds
@@ -64,8 +69,8 @@ logic: rtl
 law:
 	$(PYTHON) tools/make_law.py
 
-# ratio tables from typical transistor sweeps at -40, 27 and 85 C (writes data/ratio_table*.json)
-ratio-table:
+# ratio tables from typical transistor sweeps at -40, 27 and 85 C, extracted ota_prog (writes data/ratio_table*.json)
+ratio-table: layout
 	$(PYTHON) tools/make_ratio_table.py
 
 # the whole filter at tt: response printed, plot in build/
