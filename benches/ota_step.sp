@@ -16,7 +16,9 @@ x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
 Vout out 0 {0.68*vdd}
 
 .control
-let worst = 0
+* both extremes go out, so that both sides of the overshoot row are judged
+let smallest = 1e6
+let largest = -1e6
 foreach rng 1 0
   foreach code 0 63
     alterparam rngp = $rng
@@ -30,12 +32,16 @@ foreach rng 1 0
     meas tran peak max settled from=5u to=60u
     let overshoot = 100*(peak - 1)
     echo "range bit $rng, code $code: overshoot $&overshoot %"
-    if overshoot > worst
-      let worst = overshoot
+    if overshoot < smallest
+      let smallest = overshoot
+    end
+    if overshoot > largest
+      let largest = overshoot
     end
     destroy all
   end
 end
-echo "overshoot_pct = $&worst"
+echo "overshoot_pct = $&smallest"
+echo "overshoot_pct = $&largest"
 .endc
 .end

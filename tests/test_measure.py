@@ -127,6 +127,29 @@ def test_fit_q_recovers_biquad(q, pole_ratio):
         assert fit.pole_hz > 100 * f0
 
 
+def uneven_sweep(start, stop, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.8, size=400) * math.log(stop / start) / 200
+    freq = start * np.exp(np.concatenate(([0.0], np.cumsum(steps))))
+    return freq[freq <= stop]
+
+
+def test_fit_q_uses_only_its_window():
+    # A second pole pair at 10 fc lowers the fitted Q slightly, and it must be
+    # the same fit with or without the points outside 0.1 fc to 3 fc.
+    freq = uneven_sweep(1e2, 1e8)
+    h = biquad(freq, 1e5, 0.7071) * biquad(freq, 1e6, 0.7071)
+    fc = cutoff(freq, h)
+    inside = (freq >= 0.1 * fc) & (freq <= 3 * fc)
+    assert np.count_nonzero(freq < 0.1 * fc) > 50 and np.count_nonzero(freq > 3 * fc) > 50
+    fit = fit_q(freq, h, fc)
+    alone = fit_q(freq[inside], h[inside], fc)
+    assert fit.q == pytest.approx(alone.q, rel=1e-9)
+    assert fit.f0 == pytest.approx(alone.f0, rel=1e-9)
+    assert fit.q == pytest.approx(0.7071, rel=0.02)
+    assert fit.f0 == pytest.approx(1e5, rel=0.05)
+
+
 def test_fit_q_rejects_fourth_order():
     freq = log_sweep(1e4, 1e8, 20)
     h = biquad(freq, 1e6, 0.7071) * biquad(freq, 1.5e6, 0.7071)
@@ -168,6 +191,15 @@ def test_thd_known_harmonics(levels):
     f0 = 2e5
     t = uneven_time(f0, 30, 200)
     assert thd(t, tone(t, f0, levels), f0, 10) == pytest.approx(-39.586, abs=0.1)
+
+
+def test_thd_counts_the_higher_harmonics():
+    f0 = 2e5
+    t = uneven_time(f0, 30, 200)
+    levels = {2: -50, 3: -50, 5: -40, 7: -45}
+    expected = 10 * math.log10(sum(10 ** (level / 10) for level in levels.values()))
+    assert expected == pytest.approx(-38.19, abs=0.01)
+    assert thd(t, tone(t, f0, levels), f0, 10) == pytest.approx(expected, abs=0.1)
 
 
 def test_thd_single_harmonic():

@@ -9,11 +9,10 @@ from pathlib import Path
 from . import trim
 from .measure import MeasurementError, cutoff, read_wrdata
 
-NETLIST_NAMES = ("ota_prog.spice", "bias.spice", "vcm_gen.spice", "buffer.spice", "biquad_core.spice")
+CELLS = ("ota_prog", "bias", "vcm_gen", "buffer")
 OP_LIMIT = 0.05
 # drawn cells: their extracted netlists (make layout), as signoff hands them over
 DRAWN = {"ota_prog": "build/layout/ota_prog.spice"}
-LAYOUT_SCRIPT = "layout/ota_prog.tcl"
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
@@ -63,8 +62,14 @@ def root():
 
 
 def netlists():
-    """The cell netlists and the layout script that a ratio table depends on, in a fixed order."""
-    return [root() / "cells" / name for name in NETLIST_NAMES] + [root() / LAYOUT_SCRIPT]
+    """The netlists that the filter decks simulate, in a fixed order, for a ratio table's digest.
+
+    ota_prog counts as extracted, so a change to its layout script that leaves
+    the extracted netlist alone leaves the digest alone.
+    """
+    top = root()
+    return [cell_netlist(name) for name in CELLS] + [top / "cells" / "biquad_core.spice",
+                                                     top / "benches" / "setting.inc"]
 
 
 def cell_netlist(name):
@@ -78,6 +83,7 @@ def cell_netlist(name):
 
 
 def law_files():
+    """The generated fine law, which the decks include and select() reads."""
     return [root() / "rtl" / "fine_law.inc", root() / "rtl" / "fine_law.csv"]
 
 
@@ -238,6 +244,52 @@ def ratio_table(cutoffs, corner):
     digest = trim.netlist_digest(netlists() + law_files())
     return {rng: trim.range_from_cutoffs(values, nearest_code(values, 100e3), corner, digest)
             for rng, values in cutoffs.items()}
+
+
+def check_cells(netlist):
+    """Fail unless a cell netlist from signoff holds exactly the cells that netlists() digests.
+
+    Comment lines and spacing are ignored, as in the digest.
+    """
+    simulated = trim.netlist_text(Path(netlist).read_text())
+    project = "".join(trim.netlist_text(cell_netlist(name).read_text()) for name in CELLS)
+    if simulated != project:
+        raise BenchError(f"{netlist}: the simulated cells differ from {', '.join(map(str, netlists()[:len(CELLS)]))}")
+
+
+def table_corner(temperature):
+    """The corner that the ratio table made at a temperature names."""
+    return "tt" if temperature == 27 else f"tt, {temperature:g} C"
+
+
+def ratio_tables_from_sweeps(sweeps):
+    """The ratio tables of RATIO_TABLES from typical sweeps at their temperatures, by temperature.
+
+    The 27 C sweep picks each range's reference code and the other tables keep
+    it, because table_at interpolates only between tables that share it.
+    """
+    missing = sorted(set(RATIO_TABLES) - set(sweeps))
+    if missing:
+        raise BenchError(f"no sweep at {', '.join(f'{t:g} C' for t in missing)}")
+    typical = ratio_table(sweeps[27], table_corner(27))
+    tables = {}
+    for temperature in RATIO_TABLES:
+        tables[temperature] = typical if temperature == 27 else {
+            rng: trim.range_from_cutoffs(sweeps[temperature][rng], typical[rng].reference_code,
+                                         table_corner(temperature), typical[rng].digest)
+            for rng in trim.RANGES}
+    return tables
+
+
+def header_at(header, temperature, folder):
+    """A copy of a simulation header in folder, with its one .temp line set to temperature."""
+    text, count = re.subn(r"^[ \t]*\.temp[ \t]+\S+[ \t]*$", f".temp {temperature:g}", Path(header).read_text(),
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise BenchError(f"{header}: {count} .temp lines, expected one")
+    path = Path(folder) / "header.spice"
+    path.write_text(text)
+    return path
 
 
 def typical_folder(folder, cells, temperature=27):

@@ -31,11 +31,21 @@ class RangeTable:
 
 # Digest
 
-def netlist_digest(paths):
-    """sha256 over the contents of the files, in the order given.
+def netlist_text(text):
+    """A netlist's text without its comment lines, blank lines and spacing.
 
-    Each file adds its length and its bytes, so the digest does not depend on
-    where the files lie. The caller keeps the order fixed.
+    Lines that start with * (SPICE) or # (the law's CSV) are dropped, and every
+    run of blanks becomes one space. An inline comment still counts.
+    """
+    lines = (" ".join(line.split()) for line in text.splitlines())
+    return "".join(f"{line}\n" for line in lines if line and line[0] not in "*#")
+
+
+def netlist_digest(paths):
+    """sha256 over the netlists' text without comments and spacing, in the order given.
+
+    Each file adds the length of its text and the text, so the digest does not
+    depend on where the files lie. The caller keeps the order fixed.
     """
     paths = [Path(path) for path in paths]
     if not paths:
@@ -44,7 +54,9 @@ def netlist_digest(paths):
     for path in paths:
         if not path.is_file():
             raise TableError(f"{path}: no such netlist")
-        content = path.read_bytes()
+        content = netlist_text(path.read_text()).encode()
+        if not content:
+            raise TableError(f"{path}: no netlist lines")
         digest.update(len(content).to_bytes(8, "big"))
         digest.update(content)
     return digest.hexdigest()

@@ -11,22 +11,15 @@ root = bench.root()
 
 def sweep(temperature):
     with tempfile.TemporaryDirectory() as scratch:
-        header, netlist = bench.typical_folder(scratch, ("ota_prog", "bias", "vcm_gen", "buffer"), temperature)
+        header, netlist = bench.typical_folder(scratch, bench.CELLS, temperature)
         return bench.sweep_cutoffs(header, netlist, Path(scratch))
 
 
+# one ngspice process, on one thread, per temperature
 try:
     with ThreadPoolExecutor(max_workers=len(bench.RATIO_TABLES)) as pool:
         sweeps = dict(zip(bench.RATIO_TABLES, pool.map(sweep, bench.RATIO_TABLES)))
-    typical = bench.ratio_table(sweeps[27], "tt")
-    digest = typical["low"].digest
-    tables = {27: typical}
-    # the other temperatures keep the typical table's reference codes
-    for temperature in (-40, 85):
-        tables[temperature] = {
-            rng: trim.range_from_cutoffs(sweeps[temperature][rng], typical[rng].reference_code,
-                                         f"tt, {temperature:g} C", digest)
-            for rng in trim.RANGES}
+    tables = bench.ratio_tables_from_sweeps(sweeps)
 except (bench.BenchError, trim.TableError) as error:
     sys.exit(f"make_ratio_table: {error}")
 
@@ -37,8 +30,9 @@ for temperature, path in bench.RATIO_TABLES.items():
                           f"1.8 V and {temperature:g} C. Do not edit.")
 
 cutoffs = sweeps[27]
-for rng in ("low", "high"):
-    reference = typical[rng].reference_code
+print(f"digest {tables[27]['low'].digest}")
+for rng in trim.RANGES:
+    reference = tables[27][rng].reference_code
     print(f"{rng}: reference code {reference} at {cutoffs[rng][reference] / 1e3:.4g} kHz")
 for rng, target in (("high", 1e6), ("low", 1e4)):
     print(f"{rng} code nearest {target / 1e3:g} kHz: {bench.nearest_code(cutoffs[rng], target)}")
