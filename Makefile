@@ -62,8 +62,9 @@ layout-plot: build/layout/ota_prog.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-logic: rtl
-	bash tb/run_logic.sh
+# control logic: every word under Icarus, the model filter driven through d_cosim, the reset test
+logic: model layout
+	sh tb/run_logic.sh
 
 # fine law from ota_prog alone at tt (writes rtl/fine_law.csv, .svh and .inc)
 law:

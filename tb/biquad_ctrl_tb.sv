@@ -142,7 +142,7 @@ module biquad_ctrl_tb;
   initial begin : timeout
     #50ms;
     $display("FAIL time-out");
-    $display("failures = %0d", failures + 1);
+    $display("word_failures = %0d", failures + 1);
     $finish(0);
   end
 
@@ -152,7 +152,7 @@ module biquad_ctrl_tb;
     $timeformat(-9, 1, " ns", 0);
     load_law();
     if (failures != 0) begin
-      $display("failures = %0d", failures);
+      $display("word_failures = %0d", failures);
       $finish(0);
     end
     model_reset();
@@ -222,8 +222,8 @@ module biquad_ctrl_tb;
     #100 check("mid-operation reset, released");
     idle(2, "idle after mid-operation reset");
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    $display("word_checks = %0d", checks);
+    $display("word_failures = %0d", failures);
     $finish(0);
   end
 

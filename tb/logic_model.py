@@ -1,0 +1,348 @@
+"""biquad_ctrl under d_cosim driving the Verilog-A filter model, fitted at tt for the settings it visits."""
+import argparse
+import shutil
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from thule_biquad import bench, model
+from thule_biquad.measure import MeasurementError, read_wrdata
+
+VDD = 1.8
+ADDR_SETTING = 0
+ADDR_TRIM_LOW = 1
+ADDR_TRIM_HIGH = 2
+ADDR_UNUSED = 3
+RESET_FINE = 32
+HIGH = 64
+
+# bus timing of one write, the clock stopped between writes
+PERIOD = 100e-9
+CLOCK_RISE = 40e-9
+WE_FALL = 60e-9
+CLOCK_FALL = 90e-9
+EDGE = 1e-9
+RESET_RELEASE = 300e-9
+SETTLE = 300e-9
+
+INPUTS = ("clk", "rst_n", "we", "a1", "a0", "w6", "w5", "w4", "w3", "w2", "w1", "w0")
+OUTPUTS = ("rng", "man7", "man6", "man5", "man4", "man3", "man2", "man1", "man0", "exp2", "exp1", "exp0", "sat")
+
+# ngspice lowercases the deck, sim_args included, so the compiled logic sits in the
+# run folder under a lowercase name and is named relative to it
+VVP = "biquad_ctrl.vvp"
+COSIM_ERRORS = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+
+# A wrong word moves the cutoff by at least one code step (3.87 % at its smallest),
+# so the model at the logic's word must sit within a quarter of that of the model at
+# the expected word. A named setting must be within half a nominal step of its target.
+MATCH_TOLERANCE = 0.01
+TARGET_TOLERANCE = (bench.STEP - 1) / 2
+
+
+class Phase(NamedTuple):
+    label: str
+    writes: tuple
+    target_hz: float | None = None
+
+
+class Setting(NamedTuple):
+    rng: str
+    code: int
+    sat: bool
+
+
+class Word(NamedTuple):
+    rng: int
+    man: int
+    exp: int
+    sat: int
+
+
+def trim_word(offset):
+    return offset & 0x7F
+
+
+PHASES = (
+    Phase("after reset", ()),
+    Phase("1 MHz setting (high 54)", ((ADDR_SETTING, HIGH + bench.HIGH_1M_CODE),), 1e6),
+    Phase("10 kHz setting (low 8)", ((ADDR_SETTING, bench.LOW_10K_CODE),), 1e4),
+    Phase("low trim +5", ((ADDR_TRIM_LOW, trim_word(5)),)),
+    Phase("high trim -3 while low", ((ADDR_TRIM_HIGH, trim_word(-3)),)),
+    Phase("high 54 with trim -3", ((ADDR_SETTING, HIGH + 54),)),
+    Phase("high trim +20, saturated", ((ADDR_TRIM_HIGH, trim_word(20)),)),
+    Phase("low 8 with trim -20, saturated", ((ADDR_TRIM_LOW, trim_word(-20)), (ADDR_SETTING, 8))),
+    Phase("high 63 with trim -64, saturated", ((ADDR_TRIM_HIGH, trim_word(-64)), (ADDR_SETTING, HIGH + 63))),
+    Phase("write to the unused address", ((ADDR_UNUSED, 0x55),)),
+    Phase("high trim cleared", ((ADDR_TRIM_HIGH, 0),)),
+)
+
+
+# reference of the register file
+
+def signed7(value):
+    return value - 128 if value & 0x40 else value
+
+
+def expected_settings(phases):
+    """Range, clipped code and saturation after each phase's writes."""
+    rng, fine, trims = 0, RESET_FINE, [0, 0]
+    settings = []
+    for phase in phases:
+        for address, data in phase.writes:
+            if address == ADDR_SETTING:
+                rng, fine = data >> 6, data & 0x3F
+            elif address in (ADDR_TRIM_LOW, ADDR_TRIM_HIGH):
+                trims[address - ADDR_TRIM_LOW] = signed7(data)
+        total = fine + trims[rng]
+        code = min(max(total, 0), 63)
+        settings.append(Setting("high" if rng else "low", code, code != total))
+    return settings
+
+
+# stimulus
+
+def bus(time, we, address, data):
+    lines = {"we": we, "a1": address >> 1 & 1, "a0": address & 1}
+    lines.update({f"w{bit}": data >> bit & 1 for bit in range(7)})
+    return [(time, name, level) for name, level in lines.items()]
+
+
+def schedule(phases):
+    """Level changes of every input line as (time, line, level), and the time each phase is read."""
+    changes = [(0.0, name, 0) for name in INPUTS]
+    for pulse in (100e-9, 200e-9):
+        changes += [(pulse, "clk", 1), (pulse + 50e-9, "clk", 0)]
+    changes.append((RESET_RELEASE, "rst_n", 1))
+
+    time = RESET_RELEASE + PERIOD
+    reads = []
+    for phase in phases:
+        for address, data in phase.writes:
+            changes += bus(time, 1, address, data)
+            changes += [(time + CLOCK_RISE, "clk", 1), (time + WE_FALL, "we", 0), (time + CLOCK_FALL, "clk", 0)]
+            time += PERIOD
+
+        # one edge with we low and the bus inverted, which must change nothing
+        address, data = phase.writes[-1] if phase.writes else (0, 0)
+        changes += bus(time, 0, 3 - address, 0x7F - data)
+        changes += [(time + CLOCK_RISE, "clk", 1), (time + CLOCK_FALL, "clk", 0)]
+        time += PERIOD + SETTLE
+        reads.append(time)
+        time += PERIOD
+    return changes, reads, time
+
+
+def pwl(changes, name, vdd=VDD):
+    """PWL source values of one line from its level changes, with EDGE transitions."""
+    points = []
+    level = None
+    for time, line, value in sorted(change for change in changes if change[1] == name):
+        if value == level:
+            continue
+        if level is None:
+            points.append((time, value))
+        else:
+            points += [(time, level), (time + EDGE, value)]
+        level = value
+    return " ".join(f"{time:.4g} {vdd * value:g}" for time, value in points)
+
+
+def logic_deck(vvp, changes, stop, vdd=VDD):
+    sources = "".join(f"V{name} {name}_a 0 pwl({pwl(changes, name, vdd)})\n" for name in INPUTS)
+    loads = "".join(f"R{name} {name} 0 1meg\n" for name in OUTPUTS)
+    inputs = " ".join(f"{name}_a" for name in INPUTS)
+    digital_in = " ".join(f"d_{name}" for name in INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in OUTPUTS)
+    outputs = " ".join(OUTPUTS)
+    vectors = " ".join(f"v({name})" for name in OUTPUTS)
+    return f"""* logic: biquad_ctrl under Icarus, register writes, DAC word read after each phase
+.option num_threads=1
+
+{sources}
+.model to_logic adc_bridge(in_low={0.3 * vdd:g} in_high={0.7 * vdd:g})
+.model to_analog dac_bridge(out_low=0 out_high={vdd:g} t_rise=1n t_fall=1n)
+.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+a_in [{inputs}] [{digital_in}] to_logic
+a_ctrl [{digital_in}] [{digital_out}] null ctrl
+a_out [{digital_out}] [{outputs}] to_analog
+{loads}
+""" + bench.control_section(f"tran 1n {stop:.4g} 0 1n\nwrdata logic.dat {vectors}\n")
+
+
+def check_cosim(log, path):
+    """Fail when Icarus did not load the logic, which ngspice reports only as a note."""
+    for line in log.splitlines():
+        if any(error in line for error in COSIM_ERRORS):
+            raise bench.BenchError(f"{path}: d_cosim: {line.strip()}")
+
+
+def read_words(path, reads, vdd=VDD):
+    """The word on the output lines at each read time, None where a line is neither low nor high."""
+    try:
+        data = read_wrdata(path)
+        time = data["time"]
+        lines = {name: data[f"v({name})"] for name in OUTPUTS}
+    except (MeasurementError, KeyError) as error:
+        raise bench.BenchError(f"{path}: {error}") from None
+    if not reads or time[0] > min(reads) or time[-1] < max(reads):
+        raise bench.BenchError(f"{path}: the transient does not cover the read times")
+    words = []
+    for read in reads:
+        bits = {}
+        for name, values in lines.items():
+            level = np.interp(read, time, values) / vdd
+            bits[name] = 1 if level > 0.9 else 0 if level < 0.1 else None
+        if None in bits.values():
+            words.append(None)
+            continue
+        man = sum(bits[f"man{bit}"] << bit for bit in range(8))
+        exp = sum(bits[f"exp{bit}"] << bit for bit in range(3))
+        words.append(Word(bits["rng"], man, exp, bits["sat"]))
+    return words
+
+
+# model filter
+
+def model_cutoffs(settings, folder):
+    """Cutoff of the model filter at each setting, fitted at tt to ota_prog and the buffer alone.
+
+    As in the model bench, ota_prog is matched first at the setting's typical cutoff
+    and then at the model's own.
+    """
+    folder.mkdir(exist_ok=True)
+    header, netlist = bench.typical_folder(folder, ("ota_prog", "bias", "vcm_gen", "buffer"))
+    control = "".join(model.block_lines(rng, code, f"block_{rng}_{code}") for rng, code in settings)
+    control += model.buffer_lines("buffer.dat")
+    bench.run(model.block_deck("logic: ota_prog and buffer alone, tt", header, netlist, control), folder, "blocks")
+    try:
+        data = read_wrdata(folder / "buffer.dat")
+        buffer = model.fit_buffer(data["frequency"], data["v(bout)"], -data["i(Vbin)"])
+    except (MeasurementError, KeyError) as error:
+        raise bench.BenchError(f"{folder / 'buffer.dat'}: {error}") from None
+    blocks = {setting: model.read_block(folder / f"block_{setting[0]}_{setting[1]}") for setting in settings}
+
+    matched = {setting: bench.nominal_cutoff(*setting) for setting in settings}
+    for _ in range(2):
+        try:
+            parameters = {setting: model.fit_ota(*blocks[setting], matched[setting]) for setting in settings}
+        except MeasurementError as error:
+            raise bench.BenchError(f"ota_prog fit: {error}") from None
+        control = "".join(model.model_lines(rng, code, parameters[rng, code], buffer, f"model_{rng}_{code}.dat")
+                          for rng, code in settings)
+        bench.run(model.model_deck("logic: model filter, tt", header, netlist, control), folder, "model")
+        matched = {setting: model.response_figures(folder / f"model_{setting[0]}_{setting[1]}.dat")[0]
+                   for setting in settings}
+    return matched
+
+
+def check_compiled(pairs):
+    """Fail when a Verilog-A source is newer than its compiled model."""
+    for source, compiled in pairs:
+        if source.stat().st_mtime > compiled.stat().st_mtime:
+            raise bench.BenchError(f"{compiled}: older than {source}; run make model")
+
+
+# checks
+
+def word_setting(word, codes):
+    """(range, code) that a word selects, or None when the fine law holds no such word."""
+    code = codes.get((word.man, word.exp))
+    return None if code is None else ("high" if word.rng else "low", code)
+
+
+def check_words(phases, expected, words, law):
+    """Messages for every output that misses its expected value, and the number of checks."""
+    messages = []
+    for phase, setting, word in zip(phases, expected, words, strict=True):
+        if word is None:
+            messages.append(f"{phase.label}: an output line is neither low nor high")
+            continue
+        rng = 1 if setting.rng == "high" else 0
+        man, exp = law[setting.code]
+        if word.rng != rng:
+            messages.append(f"{phase.label}: rng {word.rng}, expected {rng}")
+        if (word.man, word.exp) != (man, exp):
+            messages.append(f"{phase.label}: word man {word.man} exp {word.exp}, expected man {man} exp {exp} "
+                            f"(code {setting.code})")
+        if word.sat != setting.sat:
+            messages.append(f"{phase.label}: sat {word.sat}, expected {int(setting.sat)}")
+    return messages, 3 * len(phases)
+
+
+def check_cutoffs(phases, expected, driven, cutoffs):
+    """Messages for every phase whose model cutoff misses, and the number of checks.
+
+    driven holds the (range, code) that the logic's word selects, or None.
+    """
+    messages = []
+    checks = 0
+    for phase, setting, actual in zip(phases, expected, driven, strict=True):
+        wanted = cutoffs[setting.rng, setting.code]
+        checks += 1 + (phase.target_hz is not None)
+        if actual is None:
+            messages.append(f"{phase.label}: the logic's word is no word of the fine law, so the model was not run")
+            if phase.target_hz is not None:
+                messages.append(f"{phase.label}: no model cutoff to compare with {phase.target_hz:g} Hz")
+            continue
+        fc = cutoffs[actual]
+        if abs(fc / wanted - 1) > MATCH_TOLERANCE:
+            messages.append(f"{phase.label}: model cutoff {fc:.5g} Hz, expected {wanted:.5g} Hz "
+                            f"({setting.rng} code {setting.code})")
+        if phase.target_hz is not None and abs(fc / phase.target_hz - 1) > TARGET_TOLERANCE:
+            messages.append(f"{phase.label}: model cutoff {fc:.5g} Hz, off its target {phase.target_hz:g} Hz "
+                            f"by more than {100 * TARGET_TOLERANCE:.2g} %")
+    return messages, checks
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("vvp", type=Path, help="biquad_ctrl compiled by iverilog")
+    parser.add_argument("folder", type=Path, help="run folder")
+    arguments = parser.parse_args()
+    folder = arguments.folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = model.osdi_files()
+    check_compiled([(bench.root() / "model" / f"{path.stem}.va", path) for path in compiled])
+    law = bench.law()
+    codes = {word: code for code, word in enumerate(law)}
+
+    # logic
+    changes, reads, stop = schedule(PHASES)
+    shutil.copyfile(arguments.vvp, folder / VVP)
+    log = bench.run(logic_deck(VVP, changes, stop), folder, "logic")
+    check_cosim(log, folder / "logic.log")
+    words = read_words(folder / "logic.dat", reads)
+    expected = expected_settings(PHASES)
+
+    # model at the words the logic put out and at the expected ones
+    driven = [None if word is None else word_setting(word, codes) for word in words]
+    settings = sorted({(setting.rng, setting.code) for setting in expected} | {setting for setting in driven if setting})
+    cutoffs = model_cutoffs(settings, folder / "model")
+
+    word_messages, word_checks = check_words(PHASES, expected, words, law)
+    cutoff_messages, cutoff_checks = check_cutoffs(PHASES, expected, driven, cutoffs)
+    for phase, setting, word, actual in zip(PHASES, expected, words, driven):
+        shown = "unknown" if word is None else f"rng {word.rng} man {word.man} exp {word.exp} sat {word.sat}"
+        fc = f"{cutoffs[actual]:.5g} Hz" if actual else "not run"
+        print(f"{phase.label}: {shown}, model cutoff {fc}, "
+              f"expected {setting.rng} code {setting.code} at {cutoffs[setting.rng, setting.code]:.5g} Hz")
+    for message in word_messages + cutoff_messages:
+        print(f"FAIL {message}")
+
+    named = {phase.target_hz: actual for phase, actual in zip(PHASES, driven) if phase.target_hz}
+    for target, name in ((1e6, "fc_1m_khz"), (1e4, "fc_10k_khz")):
+        if named.get(target):
+            print(f"{name} = {cutoffs[named[target]] / 1e3:.5g}")
+    print(f"model_checks = {word_checks + cutoff_checks}")
+    print(f"model_failures = {len(word_messages) + len(cutoff_messages)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except bench.BenchError as error:
+        sys.exit(f"logic_model: {error}")
