@@ -74,6 +74,12 @@ law:
 ratio-table: layout
 	$(PYTHON) tools/make_ratio_table.py
 
+# operating points, noise by device and DC levels of the schematic filter at the four
+# corners (doc/records), two ngspice runs at a time
+.PHONY: records
+records:
+	$(PYTHON) tools/make_records.py
+
 # the whole filter at tt: response printed, plot in build/
 demo: rtl layout
 	$(SIGNOFF) sim signoff/biquad.toml whole --corner tt --samples 0
