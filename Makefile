@@ -28,12 +28,15 @@ build/model/%.osdi: model/%.va
 codemap: rtl layout model
 	$(PYTHON) tools/make_codemap.py
 
-# datasheet tables and plots from a finished signoff run (RUN names it in the tables)
+# datasheet tables and plots from a finished signoff run (RUN names it in the
+# tables), and the drift of the typical part's cutoff at -40 and 85 C
 SPEC ?= build/signoff/biquad/spec
 RUN ?= signoff run signoff/biquad.toml
+DRIFT := build/signoff/drift
 datasheet:
+	$(SIGNOFF) sim signoff/biquad.toml ac --corner tt --at temp=-40,85 --samples 0 --out $(DRIFT)
 	$(PYTHON) tools/plot_datasheet.py $(SPEC)
-	$(PYTHON) tools/make_datasheet_table.py $(SPEC) "$(RUN)"
+	$(PYTHON) tools/make_datasheet_table.py $(SPEC) "$(RUN)" $(DRIFT)/spec
 
 # ota_prog drawn by its Magic script, extracted by signoff, parallel units merged,
 # and its unit counts compared exactly with the schematic
@@ -45,6 +48,7 @@ build/layout/ota_prog.gds: layout/ota_prog.tcl
 		< /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^ota_prog: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout: the script did not finish"; exit 1; }
 	test -s $@
+	$${PYTHON_EXE:-python3} tools/layout_area.py $@
 
 # signoff's LVS compares merged widths within 1 %, so one DAC unit drawn on the
 # wrong tail half passes it. A netlist whose unit counts differ is removed.

@@ -34,13 +34,13 @@ wrdata ac_1m.dat v(vout) v(vin)
 
 * 10 kHz setting
 alterparam rngp = 0
-alterparam manp = man_c8
-alterparam expp = expo_c8
+alterparam manp = man_c9
+alterparam expp = expo_c9
 reset
 op
 let op_x = v(x_core.x) - v(vcm)
 let op_y = v(x_core.y) - v(vcm)
-echo "low 8 $&op_x $&op_y" >> op.txt
+echo "low 9 $&op_x $&op_y" >> op.txt
 ac dec 100 100 300k
 wrdata ac_10k.dat v(vout) v(vin)
 
@@ -69,13 +69,13 @@ ac dec 100 15k 50meg
 wrdata ac_top.dat v(vout) v(vin)
 * reference codes of the ratio table, untrimmed
 alterparam rngp = 0
-alterparam manp = man_c54
-alterparam expp = expo_c54
+alterparam manp = man_c55
+alterparam expp = expo_c55
 reset
 op
 let op_x = v(x_core.x) - v(vcm)
 let op_y = v(x_core.y) - v(vcm)
-echo "low 54 $&op_x $&op_y" >> op.txt
+echo "low 55 $&op_x $&op_y" >> op.txt
 ac dec 100 3k 600k
 wrdata ac_ref_low.dat v(vout) v(vin)
 

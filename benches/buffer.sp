@@ -4,9 +4,9 @@ Vdd vdd 0 {vdd}
 Iref iref 0 5u
 x_bias iref vbt exp0 exp1 exp2 ibuf vdd 0 bias
 
-* exponent of the 1 MHz word
-Vexp0 exp0 0 {vdd}
-Vexp1 exp1 0 0
+* exponent of the 1 MHz word, 6
+Vexp0 exp0 0 0
+Vexp1 exp1 0 {vdd}
 Vexp2 exp2 0 {vdd}
 
 * input at 0.68 vdd behind the filter's 15 pF node

@@ -1,4 +1,4 @@
-* idd: supply current at the 1 MHz setting, quiet, from a transient after power-up
+* idd: supply current at the 1 MHz setting and one code above it, quiet, from a transient after power-up
 .option num_threads=1
 .include $ROOT/cells/biquad_core.spice
 .include $ROOT/rtl/fine_law.inc
@@ -29,5 +29,20 @@ meas tran op_cm avg v(vcm) from=20u to=30u
 let op_dx = op_x - op_cm
 let op_dy = op_y - op_cm
 echo "high 54 $&op_dx $&op_dy" > op.txt
+
+* one code up, where a typical part trimmed by one code runs
+alterparam manp = man_c55
+alterparam expp = expo_c55
+reset
+tran 10n 30u 0 20n
+meas tran idd_avg avg i(Vdd) from=20u to=30u
+let idd_code55_ma = -idd_avg*1e3
+echo "idd_code55_ma = $&idd_code55_ma"
+meas tran op_x avg v(x_core.x) from=20u to=30u
+meas tran op_y avg v(x_core.y) from=20u to=30u
+meas tran op_cm avg v(vcm) from=20u to=30u
+let op_dx = op_x - op_cm
+let op_dy = op_y - op_cm
+echo "high 55 $&op_dx $&op_dy" >> op.txt
 .endc
 .end

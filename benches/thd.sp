@@ -31,7 +31,7 @@ echo "high 54 $&op_x $&op_y" > op.txt
 
 * scale the drive for exactly 100 mV peak at vout
 ac lin 1 200k 200k
-let gain = abs(v(vout))
+let gain = abs(v(vout) - v(vcm))
 let drive = 0.1/gain
 set drivevalue = "$&drive"
 alterparam amp = $drivevalue

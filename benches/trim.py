@@ -6,34 +6,19 @@ with zero offset.
 """
 import sys
 
-from thule_biquad import bench, trim
-
-TARGETS = {"low": (100e3, 10e3), "high": (100e3, 1e6)}
+from thule_biquad import bench, trimmed
 
 header, netlist, run = bench.environment()
-table = trim.table_at(bench.ratio_tables(), bench.header_temperature(header))
-digest = trim.netlist_digest(bench.netlists() + bench.law_files())
+codes, measured = trimmed.trimmed_codes(header, netlist, run)
+cutoffs = trimmed.measured_cutoffs(header, netlist, run, sorted(set((rng, code) for (rng, _), code in codes.items())),
+                                   "trimmed")
 
-# production measurement at the reference codes
-control = "".join(bench.ac_lines(rng, table[rng].reference_code, f"reference_{rng}.dat") for rng in TARGETS)
-bench.run(bench.filter_deck("trim: reference codes", header, netlist, control), run, "reference")
-measured = {rng: bench.measured_cutoff(run / f"reference_{rng}.dat") for rng in TARGETS}
-
-# trimmed codes
-chosen = {}
-for rng, targets in TARGETS.items():
-    for target in targets:
-        chosen[rng, target] = trim.trim_code(table, rng, table[rng].reference_code, measured[rng], target, digest)
-control = "".join(bench.ac_lines(rng, code, f"trimmed_{rng}_{int(target)}.dat")
-                  for (rng, target), code in chosen.items())
-bench.run(bench.filter_deck("trim: trimmed codes", header, netlist, control), run, "trimmed")
-
-for (rng, target), code in chosen.items():
-    error = 100 * (bench.measured_cutoff(run / f"trimmed_{rng}_{int(target)}.dat") / target - 1)
+for (rng, target), code in codes.items():
+    error = 100 * (cutoffs[rng, code] / target - 1)
     label = {100e3: "", 10e3: "_10k", 1e6: "_1m"}[target]
     print(f"{rng}{label}_code = {code}")
     print(f"{rng}{label}_err_pct = {error:.4g}")
-for rng in TARGETS:
+for rng in trimmed.TARGETS:
     print(f"{rng}_reference_khz = {measured[rng] / 1e3:.5g}")
 print(f"table_temperature_c = {bench.header_temperature(header):g}")
 sys.exit(0)

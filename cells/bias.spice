@@ -15,12 +15,12 @@ xie1_n e1b exp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xie2_p e2b exp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xie2_n e2b exp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reference diode, 4 units of 0.25 uA at ibias = 1 uA
+* reference diode, 8 units of 0.125 uA at ibias = 1 uA
 * Long units keep the exponent ratios to about 1 %, so that a code step across
 * an exponent boundary stays positive under mismatch.
 xnref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
 
-* exponent bit 0: second reference unit doubles the first stage
+* exponent bit 0: three more units double the first stage
 xne0_fix vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
 xne0_sw vbp ge0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
 xse0_n ibias exp0 ge0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -36,8 +36,9 @@ xse1_p vbp e1b ge1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xse1_off ge1 exp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * exponent bit 2: tail diode of 256 units, or 16 units for x16
-* The diode carries at least 0.9 uA at every word, because vbt drives the gates
-* of all four tails (tens of picofarads) and must settle within microseconds.
+* The diode carries about 0.75 uA at the least (0.73 uA at ss_cold at exponent
+* 0), because vbt drives the gates of all four tails (tens of picofarads) and
+* must settle within microseconds.
 xna_fix vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
 xna_sw vbt ge2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=240 m=240
 xse2_n vbt e2b ge2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -9,11 +9,12 @@ x_int2 x   vcm y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_pro
 x_damp vcm y   y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
 
 * integrating capacitors, 20 um units (0.81 pF at tt)
-* Q = sqrt(C2/C1) tracks over process. C1 takes three units more than twice
-* C2 to make up for the excess phase of the OTAs, whose drawn wiring lowered
-* their second pole at the 10 kHz setting from 99 to 68 kHz.
+* Q = sqrt(C2/C1) tracks over process. C1 takes five units more than twice
+* C2 to make up for the excess phase of the OTAs: their drawn wiring lowered
+* the second pole at the 10 kHz setting from 99 to 68 kHz, and the 6/4 pair
+* units raised Q there from 0.731 to 0.748 at tt with C2 at 18 units.
 xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=39 m=39
-xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=18 m=18
+xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=17 m=17
 
 * support blocks
 x_bias iref vbt exp0 exp1 exp2 ibuf vdd vss bias

@@ -31,14 +31,15 @@ xmf vdd  d1   gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 * brings the crossover down to 10 to 17 MHz.
 xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
 
-* second stage, 80 uA
-* NMOS so that out1 sits one Vgs up. W = 6 keeps that Vgs high enough for xm2
-* at the ff_cold peak while gm keeps the 5 pF pole above the crossover.
-xm6 out   out1  vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* second stage, 50 uA
+* NMOS so that out1 sits one Vgs up. 4/0.5 keeps that Vgs high enough for xm2
+* at the ff_cold peak at 50 uA, where 80 uA left the supply current row at
+* code 55 at 0.65 mA. The output pole falls with gm, so Cc is 2 pF.
+xm6 out   out1  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7 out   pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
+xm7 out   pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 
-* Miller compensation, 1.8 pF with a zero resistor of about 11 kohm
+* Miller compensation, 2 pF with a zero resistor of about 11 kohm
 xrz out1 mid vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcc mid  out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
+xcc mid  out sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
 .ends buffer

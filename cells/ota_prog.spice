@@ -62,13 +62,15 @@ xtb5 s2 gm5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xtb6 s2 gm6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=64 m=64
 xtb7 s2 gm7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=128 m=128
 
-* input pair and triode degeneration (k = 3), in 3/2 units as drawn
+* input pair and triode degeneration (k = 3), in 6/4 units as drawn
 * W/L 3 gives the filter -44 dBc at tt at the 1 MHz setting, where W/L 4 on
-* two thirds of the tail current gave -38.6 dBc
-xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xm2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xmd1 s1 inp mid vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=6 m=6
-xmd2 mid inn s2 vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=6 m=6
+* two thirds of the tail current gave -38.6 dBc. The pair's flicker led the
+* noise at the 10 kHz setting in 3/2 units; 6/4 units at the same W/L took
+* the in-band noise at ss_cold from 60 to 48 uV.
+xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2
+xm2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2
+xmd1 s1 inp mid vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=6 m=6
+xmd2 mid inn s2 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=6 m=6
 
 * range switches on the extra mirror input units
 * The p side's 8/0.15 is two 4/0.15 units, as drawn.
@@ -83,7 +85,8 @@ xsr2_off gx2 rngb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * mirror 1, level-shifted
 * The follower's sink sits on vbt, so its Vgs tracks the mirror's current density
-* over the whole DAC range and the input side keeps 0.2 V or more of drain voltage.
+* over the whole DAC range and the input side keeps 0.19 V or more of drain
+* voltage (the least at ss_hot, low range, code 0).
 * Units of 4/2 match to about 2 % in weak inversion and keep the gate load small.
 * The 40/1 follower is five 8/1 units, as drawn.
 * xcc1 bypasses the follower at high frequency. Without it the loop rang at
@@ -103,11 +106,11 @@ xcc2 d2 pg2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xf2 vdd d2 pg2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5 m=5
 xf2_sink pg2 vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
 
-* mirror 3, cascoded so that both drains sit at the same voltage; 8 um units
-* as drawn (cascodes 32/0.5 as four 8/0.5, lower devices 32/1 as four 8/1)
-* The lower devices were 16/1: at the top code at ss_cold n3 then sat 0.21 V
-* under vdd, mirror 2's output units were in triode, and the OTA's offset was
-* 18 mV, which put y 50 mV from vcm. At 32/1 the offset is 10.6 mV.
+* mirror 3, cascoded so that both drains sit at the same voltage; each device
+* is forty 8 um units as drawn (cascodes 8/0.5, lower devices 8/1)
+* With half as many lower units, n3 sat 0.21 V under vdd at the top code at
+* ss_cold, mirror 2's output units were in triode, and the OTA's offset was
+* 18 mV, which put y 50 mV from vcm. At forty units the offset is 10.6 mV.
 * Wide units hold n3 low enough for mirror 2's output at ss_cold; larger ones
 * add phase lag at the 10 kHz setting.
 * The cascodes sit in their own p-well in deep n-well, tied to a3: with their

@@ -218,12 +218,12 @@ foreach b {7 6 7 5 7 6 7 4 L 7 6 7 5 7 6 7} {
 # follower sinks, 16 units of 2/1 each, on vbt like the tail
 row nfet 2 1 [concat [list $DN] [lrepeat 16 {vbt pg1 vss} {vbt pg2 vss}] [list $DN]]
 
-# input pair and triode devices as 3/2 units: P = xm1, Q = xm2, X = xmd1,
+# input pair and triode devices as 6/4 units: P = xm1, Q = xm2, X = xmd1,
 # Y = xmd2; the two rows mirror each other, so every device's centroid is the
 # array's centre
 set P {inp d1 s1}; set Q {inn d2 s2}; set X {inp s1 mid}; set Yd {inn mid s2}
-row nfet 3 2 [list $DN $X $Yd $X $P $Q $Yd $X $Yd $DN]
-row nfet 3 2 [list $DN $Yd $X $Yd $Q $P $X $Yd $X $DN]
+row nfet 6 4 [list $DN $X $Yd $X $P $Q $Yd $X $Yd $DN]
+row nfet 6 4 [list $DN $Yd $X $Yd $Q $P $X $Yd $X $DN]
 
 # followers, 5 units of 8/1 each, interleaved
 row nfet 8 1 [concat [list $DN] [lrepeat 5 {d1 vdd pg1} {d2 vdd pg2}] [list $DN]]
@@ -368,5 +368,5 @@ foreach n $PORTS {
 
 save ota_prog
 gds write ota_prog.gds
-puts "ota_prog: [llength $ROWS] rows, [llength $NETS] nets in $ncol trunk columns, area [format %.0f [expr {($cx + 16) * $Y}]] um2"
+puts "ota_prog: [llength $ROWS] rows, [llength $NETS] nets in $ncol trunk columns"
 quit -noprompt

@@ -38,5 +38,40 @@ def test_spread_is_against_tt_with_least_and_greatest(tmp_path):
 
 
 def test_spread_fails_on_a_missing_corner(tmp_path):
-    with pytest.raises(OSError):
+    with pytest.raises(SystemExit):
         table_tool.spread(tmp_path, "a run")
+
+
+def write_log(folder, text):
+    folder.mkdir(parents=True)
+    folder.joinpath("post.log").write_text(text)
+
+
+def test_drift_is_against_27_c_at_both_ends(tmp_path):
+    write_log(tmp_path / "run" / "ac" / "tt", "fc_1m_khz = 1000\nfc_10k_khz = 10\n")
+    write_log(tmp_path / "drift" / "ac" / "tt_temp_85.0", "fc_1m_khz = 900\nfc_10k_khz = 8.5\n")
+    write_log(tmp_path / "drift" / "ac" / "tt_temp_-40.0", "fc_1m_khz = 1200\nfc_10k_khz = 11\n")
+    lines = table_tool.drift(tmp_path / "drift", tmp_path / "run", "a run").splitlines()
+    assert lines[-2].endswith("| 1000 | 1200 | 900 | +20.0 %, -10.0 % |")
+    assert lines[-1].endswith("| 10 | 11 | 8.5 | +10.0 %, -15.0 % |")
+
+
+def test_drift_fails_without_both_temperatures(tmp_path):
+    write_log(tmp_path / "run" / "ac" / "tt", "fc_1m_khz = 1000\nfc_10k_khz = 10\n")
+    write_log(tmp_path / "drift" / "ac" / "tt_temp_85.0", "fc_1m_khz = 900\nfc_10k_khz = 8.5\n")
+    with pytest.raises(SystemExit, match="expected -40 and 85"):
+        table_tool.drift(tmp_path / "drift", tmp_path / "run", "a run")
+
+
+def test_bench_figures_fail_on_a_garbled_value(tmp_path):
+    write_log(tmp_path / "dr" / "tt", "swing_1m_vpp = lots\n")
+    with pytest.raises(SystemExit, match="not a number"):
+        table_tool.bench_figures(tmp_path, "dr", "tt")
+
+
+def test_corner_table_fails_on_a_missing_figure(tmp_path):
+    for bench in ("dr", "trimmed", "dr_trimmed"):
+        for corner in table_tool.CORNERS:
+            write_log(tmp_path / bench / corner, "code_10k = 8\n")
+    with pytest.raises(SystemExit, match="no "):
+        table_tool.corners(tmp_path, "a run")

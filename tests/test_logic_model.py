@@ -51,7 +51,7 @@ def test_bench_phases_cover_named_settings_and_both_saturations():
     expected = logic.expected_settings(logic.PHASES)
     named = {phase.target_hz: setting for phase, setting in zip(logic.PHASES, expected) if phase.target_hz}
     assert named[1e6] == Setting("high", 54, False)
-    assert named[1e4] == Setting("low", 8, False)
+    assert named[1e4] == Setting("low", 9, False)
     saturated = {setting.code for setting in expected if setting.sat}
     assert saturated == {0, 63}
 

@@ -86,25 +86,33 @@ def test_ota_fit_fails_on_falling_or_short_sweeps():
 
 def test_buffer_fit_recovers_doublet_and_pole():
     freq = log_sweep(100, 100e6)
-    truth = (0.999, 82e3, 80e3, 9e6)
+    truth = (0.999, 82e3, 80e3, 9e6, 0.3)
     h = model.buffer_response(freq, truth)
     fitted = model.fit_buffer(freq, h, 2j * np.pi * freq * 250e-15)
     assert fitted.gain == pytest.approx(0.999, rel=1e-4)
     assert fitted.fd / fitted.fz == pytest.approx(80 / 82, rel=1e-3)
-    assert fitted.fb == pytest.approx(9e6, rel=2e-2)
+    assert fitted.fb / fitted.qb == pytest.approx(9e6 / 0.3, rel=2e-2)
     assert fitted.cin == pytest.approx(250e-15, rel=1e-3)
 
 
 def test_buffer_fit_tells_a_pole_from_half_of_it():
     freq = log_sweep(100, 100e6)
-    fast = model.fit_buffer(freq, model.buffer_response(freq, (1, 1e12, 1e12, 9e6)), 0 * freq)
-    slow = model.fit_buffer(freq, model.buffer_response(freq, (1, 1e12, 1e12, 4.5e6)), 0 * freq)
+    fast = model.fit_buffer(freq, model.buffer_response(freq, (1, 1e12, 1e12, 9e6, 0.7)), 0 * freq)
+    slow = model.fit_buffer(freq, model.buffer_response(freq, (1, 1e12, 1e12, 4.5e6, 0.7)), 0 * freq)
     assert fast.fb / slow.fb == pytest.approx(2, rel=2e-2)
+
+
+def test_buffer_fit_recovers_a_peaking_pole_pair():
+    freq = log_sweep(100, 100e6)
+    flat = model.fit_buffer(freq, model.buffer_response(freq, (1, 1e12, 1e12, 6e6, 0.5)), 0 * freq)
+    peaking = model.fit_buffer(freq, model.buffer_response(freq, (1, 1e12, 1e12, 6e6, 0.9)), 0 * freq)
+    assert (flat.qb, peaking.qb) == (pytest.approx(0.5, rel=2e-2), pytest.approx(0.9, rel=2e-2))
+    assert peaking.fb == pytest.approx(6e6, rel=2e-2)
 
 
 def test_buffer_fit_fails_on_garbled_response():
     freq = log_sweep(100, 100e6)
-    h = model.buffer_response(freq, (1, 1e12, 1e12, 9e6))
+    h = model.buffer_response(freq, (1, 1e12, 1e12, 9e6, 0.5))
     h[10] = np.nan
     with pytest.raises(MeasurementError, match="not finite"):
         model.fit_buffer(freq, h, 0 * freq)
@@ -114,9 +122,12 @@ def test_buffer_fit_fails_on_garbled_response():
 
 def test_buffer_fit_fails_on_a_response_it_cannot_follow():
     freq = log_sweep(100, 100e6)
-    ringing = 1 / (1 - (freq / 1e6) ** 2 + 1j * freq / 1e6 / 5)
+    notch = (1 - (freq / 1e6) ** 2 + 1j * freq / 50e6) / (1 + 1j * freq / 5e6)
     with pytest.raises(MeasurementError):
-        model.fit_buffer(freq, ringing, 0 * freq)
+        model.fit_buffer(freq, notch, 0 * freq)
+    notch[40] = 0
+    with pytest.raises(MeasurementError, match="zero"):
+        model.fit_buffer(freq, notch, 0 * freq)
 
 
 # agreement

@@ -40,7 +40,7 @@ optran 1 1 1 1u 4m 0
 """
 
 # typical cutoffs that fix the sweep windows
-LOW_10K_CODE = 8
+LOW_10K_CODE = 9
 HIGH_1M_CODE = 54
 STEP = 1.052
 

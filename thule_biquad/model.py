@@ -31,6 +31,7 @@ class BufferParameters(NamedTuple):
     fz: float
     fd: float
     fb: float
+    qb: float
     cin: float
 
 
@@ -157,12 +158,12 @@ def fit_ota(freq, y_inp, y_inn, y_out, f0):
 def buffer_response(freq, parameters):
     """Follower response of the buffer model at freq."""
     s = 1j * np.asarray(freq, dtype=float)
-    gain, fz, fd, fb = parameters[:4]
-    return gain * (1 + s / fz) / ((1 + s / fd) * (1 + s / fb))
+    gain, fz, fd, fb, qb = parameters[:5]
+    return gain * (1 + s / fz) / ((1 + s / fd) * (1 + s / (qb * fb) + (s / fb) ** 2))
 
 
 def fit_buffer(freq, h, y_in, top=3e6):
-    """Gain, doublet, pole and input capacitance of the buffer from its follower response.
+    """Gain, doublet, pole pair and input capacitance of the buffer from its follower response.
 
     The model's response is fitted to h in relative terms from the lowest frequency
     up to top, which covers the filter's highest cutoff and its -3 dB crossing.
@@ -174,6 +175,8 @@ def fit_buffer(freq, h, y_in, top=3e6):
         raise MeasurementError("buffer: need eight or more rising frequencies with a response each")
     if not np.all(np.isfinite(h)):
         raise MeasurementError("buffer: response not finite")
+    if np.any(h == 0):
+        raise MeasurementError("buffer: response is zero at some frequency")
     used = freq <= top
     if used.sum() < 8:
         raise MeasurementError(f"buffer: fewer than eight points under {top:.3g} Hz")
@@ -184,19 +187,19 @@ def fit_buffer(freq, h, y_in, top=3e6):
         error = buffer_response(f, np.exp(logs)) / target - 1
         return np.concatenate([error.real, error.imag])
 
-    start = np.log([abs(target[0]), 2 * f[0] * 10, f[0] * 10, f3])
+    start = np.log([abs(target[0]), 2 * f[0] * 10, f[0] * 10, f3, 0.5])
     fit = least_squares(residual, start, x_scale=1.0)
     if not fit.success:
         raise MeasurementError(f"buffer: the fit did not converge ({fit.message})")
-    gain, fz, fd, fb = np.exp(fit.x)
-    worst = np.max(np.abs(buffer_response(f, (gain, fz, fd, fb)) / target - 1))
+    gain, fz, fd, fb, qb = np.exp(fit.x)
+    worst = np.max(np.abs(buffer_response(f, (gain, fz, fd, fb, qb)) / target - 1))
     if worst > 0.01:
         raise MeasurementError(f"buffer: the model is {100 * worst:.2g} % off its response under {top:.3g} Hz")
     low = freq <= f3 / 10
     cin = np.mean(np.asarray(y_in, dtype=complex)[low].imag / (2 * np.pi * freq[low]))
     if not cin >= 0:
         raise MeasurementError(f"buffer cin = {cin:.3g} F: not a capacitance")
-    return BufferParameters(gain, fz, fd, fb, cin)
+    return BufferParameters(gain, fz, fd, fb, qb, cin)
 
 
 def read_block(prefix):
@@ -228,13 +231,13 @@ def model_deck(title, header, netlist, control):
 .include {netlist}
 .option num_threads=1
 .include {bench.root()}/{MODEL_NETLIST}
-.param gm = 1e-4 gout = 0 fp = 1e12 cinp = 0 cinn = 0 cdiff = 0 cout = 0 gain = 1 fz = 1e12 fd = 1e12 fb = 1e12 cbuf = 0
+.param gm = 1e-4 gout = 0 fp = 1e12 cinp = 0 cinn = 0 cdiff = 0 cout = 0 gain = 1 fz = 1e12 fd = 1e12 fb = 1e12 qb = 0.5 cbuf = 0
 
 Vdd vdd 0 {{vdd}}
 x_vcm vcm vdd 0 vcm_gen
 cw_vcm vcm 0 80f
 x_model vin vout vcm 0 biquad_model gm={{gm}} gout={{gout}} fp={{fp}} cinp={{cinp}} cinn={{cinn}}
-+ cdiff={{cdiff}} cout={{cout}} gain={{gain}} fz={{fz}} fd={{fd}} fb={{fb}}
++ cdiff={{cdiff}} cout={{cout}} gain={{gain}} fz={{fz}} fd={{fd}} fb={{fb}} qb={{qb}}
 + cbuf={{cbuf}}
 Vsig src vcm dc 0 ac 1
 Rsrc src vin 10k
@@ -246,7 +249,7 @@ Cload vout 0 5p
 def model_lines(rng, code, ota, buffer, output):
     fc = bench.nominal_cutoff(rng, code)
     values = {**ota._asdict(), "gain": buffer.gain, "fz": buffer.fz, "fd": buffer.fd, "fb": buffer.fb,
-              "cbuf": buffer.cin}
+              "qb": buffer.qb, "cbuf": buffer.cin}
     if not np.isfinite(values["fp"]):
         values["fp"] = 1e15
     lines = "".join(f"alterparam {name} = {value:.8g}\n" for name, value in values.items())

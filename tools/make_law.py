@@ -9,7 +9,7 @@ from thule_biquad import bench, law
 # Gm of ota_prog alone that puts the filter's typical cutoff at 1 MHz at code 54.
 # It is set from the typical sweep of make ratio-table, not from C1 and C2 alone,
 # because the OTAs' capacitance and excess phase move the cutoff by a few per cent.
-ANCHOR_GM = 139.8e-6
+ANCHOR_GM = 139.7e-6
 WORKERS = 8
 
 root = bench.root()

@@ -22,7 +22,7 @@ def save(figure, name):
 
 # responses at the 10 kHz, 100 kHz and 1 MHz settings
 figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-for setting, label in (("10k", "10 kHz setting (low, code 8)"), ("ref_low", "100 kHz, low range (code 54)"),
+for setting, label in (("10k", "10 kHz setting (low, code 9)"), ("ref_low", "100 kHz, low range (code 55)"),
                        ("ref_high", "100 kHz, high range (code 7)"), ("1m", "1 MHz setting (high, code 54)")):
     data = read_wrdata(spec / "ac" / "tt" / f"ac_{setting}.dat")
     axis.semilogx(data["frequency"], 20 * np.log10(np.abs(data["v(vout)"] / data["v(vin)"])), label=label)

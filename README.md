@@ -63,7 +63,23 @@ The fine law comes from `make law` at tt and the ratio tables from `make ratio-t
 
 ## Tools and set-up
 
-The project needs the SKY130 PDK under PDK_ROOT, ngspice 45 with d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic, KLayout, OpenROAD-flow-scripts and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs the tools below. They come with the machine image, except the Python packages, which `pip` installs from PyPI, and make and patch, which .ci/run installs from Debian's packages when they are missing. .ci/run checks every tool, PDK_ROOT and FLOW_HOME before it builds, and prints the versions it found.
+
+| Tool | Version run here | Used for |
+|---|---|---|
+| SKY130 PDK (sky130A under PDK_ROOT) | as installed | models, Magic and netgen rules |
+| ngspice | 45, with d_cosim and OSDI | every bench |
+| OpenVAF (OpenVAF-reloaded) | as installed, no version string | the Verilog-A model |
+| Icarus Verilog | 13.0 | logic benches and d_cosim |
+| Yosys | 0.69 | the flow's synthesis |
+| OpenROAD and OpenROAD-flow-scripts (FLOW_HOME) | 26Q2 | the logic's flow |
+| Magic | 8.3.629 | layout and extraction |
+| netgen | 1.5.321 | LVS, through signoff |
+| KLayout and its Python module | 0.30.8 (module 0.30.12) | DRC through signoff, layout area and picture |
+| Python packages numpy, scipy, pytest, matplotlib | from PyPI | measurements, trim, tests, plots |
+| `signoff` | 1.6c | the project's sign-off |
+
+`signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh machine two commands do the set-up and the main job:
 

@@ -18,4 +18,4 @@ With mirror 3's cascodes in their own p-well and the law anchored again, the tri
 
 ## Fix
 
-The ratio tables at -40, 27 and 85 C, as in the second attempt. CI rebuilds and compares only the 27 C table (the steps bench at tt). The other two carry the same digest of the netlists and the law, so the trim refuses them once a netlist changes.
+The ratio tables at -40, 27 and 85 C, as in the second attempt. CI rebuilds all three in the steps bench at tt and compares each with its committed table. They carry one digest of the simulated netlists and the law, so the trim also refuses them once a netlist changes.
