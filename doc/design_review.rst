@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the findings below were fixed in the plan. The last column gives the test or run that covers each one and its result so far. Results come from the schematic at tt unless the row says otherwise. A row that says "not run yet" is on the pending list.
+The plan was reviewed before design work, and the findings below were fixed in the plan. The last column gives the test or run that covers each one and its result in `signoff run signoff/biquad.toml` of the commit named in the README, with the extracted ota_prog.
 
 .. list-table::
    :header-rows: 1
@@ -13,23 +13,23 @@ The plan was reviewed before design work, and the findings below were fixed in t
    * - Krummenacher pair in weak inversion gives -12 to -21 dBc at 200 mVpp
      - fatal
      - pair in strong inversion at the 1 MHz setting, fine law in logic
-     - thd and dr rows at every corner, not run yet
+     - thd -41.9 dBc worst (ss_cold); dr 55.0 dB at 1 MHz and 51.3 dB at 10 kHz worst (ff_cold); at the trimmed codes, third table
    * - vcm = vdd/2 leaves no headroom for the pair and tail at ss_cold
      - serious
      - vcm = 0.68 vdd, and level-shifted mirrors 1 and 2 in ota_prog and a level-shifted load in the buffer, because simulation showed the plain diode at 1.16 V at ss_cold (doc/notes/buffer_headroom.md)
-     - buffer alone at 100 mV peak, 200 kHz: -77 dBc at ss_cold, -55 dBc at ff_cold. Filter thd at ss_cold not run yet
+     - buffer alone at 100 mV peak, 200 kHz: -77 dBc at ss_cold, -55 dBc at ff_cold. Filter thd -41.9 dBc at ss_cold
    * - noise budget without flicker
      - serious
      - thermal and flicker of every device budgeted, C2 = 15 pF
-     - dr rows, not run yet
+     - dr rows as above; noise by device in doc/records/noise.md
    * - unary DAC too large to simulate
      - serious
      - floating-point DAC, law in logic
-     - monotonic_mismatch row, not run yet
+     - monotonic_mismatch and monotonic_3sigma rows (README, Results)
    * - low-range output mirror mismatch sets Q
      - serious
      - input side switched between 10 and 100 units, 10 output units kept
-     - q_10khz_mismatch row, not run yet
+     - q_10khz_mismatch row (README, Results)
    * - ratio table without its reference code
      - serious
      - table records range, reference code, corner and digest, and the trim refuses another code
@@ -45,7 +45,7 @@ The plan was reviewed before design work, and the findings below were fixed in t
    * - trim error above 4 %
      - minor
      - r = 1.052, law and table errors held small
-     - trim rows at every corner, not run yet
+     - trim rows within 3.8 % at every corner
    * - 5 MHz tone compresses the input OTA
      - minor
      - tones of 50 mVpp and 20 mVpp
@@ -53,7 +53,7 @@ The plan was reviewed before design work, and the findings below were fixed in t
    * - output conductance and excess phase move Q
      - minor
      - Q budget corrected
-     - q rows: 0.698 at the 1 MHz setting and 0.720 at the 10 kHz setting at tt, other corners not run yet
+     - q rows 0.693 to 0.703 at the 1 MHz setting and 0.722 to 0.737 at the 10 kHz setting over the corners
    * - buffer phase margin needs 90 to 150 uA
      - minor
      - GBW 10 to 20 MHz with a zero resistor, 105 uA
@@ -61,7 +61,7 @@ The plan was reviewed before design work, and the findings below were fixed in t
    * - systematic offsets of the OTAs
      - serious
      - mirror 3 and output units sized for gain error, input DC from the vcm pin
-     - thd and dr rows, not run yet
+     - thd and dr rows; x and y against vin at each corner in doc/records/dc_levels.md
    * - transmission gate in series with the output current
      - minor
      - range switch acts on mirror gates
@@ -73,7 +73,7 @@ The plan was reviewed before design work, and the findings below were fixed in t
    * - one stored trim offset rounds twice and misses 1 MHz by 4.5 % on a part 2.4 % low
      - serious
      - the trim procedure runs once for each target from the one measured cutoff, and the trim bench trims to 100 kHz in both ranges, 10 kHz in the low range and 1 MHz in the high range
-     - pytest case for the 2.4 % part, passing. Trim bench rows at every corner not run yet
+     - pytest case for the 2.4 % part, passing; trim rows within 3.8 % at every corner
 
 A second review was made of the first filter that ran end to end. Its findings are below, with the run that shows each one mended. Figures are from the schematic in `signoff run signoff/biquad.toml` unless the row names another run.
 
@@ -111,7 +111,7 @@ A second review was made of the first filter that ran end to end. Its findings a
    * - make ratio-table copied a failed run's file
      - serious
      - the table is built by tools/make_ratio_table.py, which exits on any failed simulation
-     - ratio_table_reference 0 and ratio_table_drift 0.018 % at tt
+     - ratio_table_reference 0 and ratio_table_drift under 0.1 % at tt, for the tables at -40, 27 and 85 C
    * - logic outputs drove the OTAs without driver resistance
      - minor
      - 2 kohm and 30 fF from each logic output
@@ -165,4 +165,74 @@ ota_prog was then drawn and placed back, and every row now runs on its extracted
    * - trim to 10 kHz 6.1 % low and to 1 MHz 5.1 % high at ss_cold, from the 27 C ratio table (doc/notes/trim_drift.md)
      - serious
      - ratio tables at -40, 27 and 85 C, and the trim takes the table at the test temperature
-     - trim_low_10k and trim_high_1m within 3.4 % at every corner
+     - trim_low_10k and trim_high_1m within 3.4 % at every corner on that commit (3.8 % on this one)
+
+A third review looked at the filter where a trimmed part runs, and at the verification around it. Its findings are below with the run or test that covers each one. Figures are from `signoff run signoff/biquad.toml` of this commit with the extracted ota_prog (README, Results) unless the row names another run, and the attempts are in doc/notes/trimmed_thd.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - one pair geometry spreads its overdrive about three times over the trimmed corners; THD -35.7 dBc at ff_cold, code 47
+     - serious
+     - not mended. Three attempts (vcm 18/25 vdd, pair W/L 2, pair at four times the area) moved the trade and did not close it; a thermometer of switched triode segments that sets Gm at one tail current is the next step
+     - thd_trimmed_1mhz row, pending: THD_TRIMMED
+   * - tail units in triode at the top words at ss_hot (60 mV against 123 mV)
+     - serious
+     - not mended, for the same cause: at a fixed gm the hot, slow part needs the most overdrive
+     - tail_headroom_mv row, pending: HEADROOM
+   * - supply current 0.597 mA at code 54 and 0.650 mA at code 55
+     - serious
+     - buffer second stage from 80 to 50 uA (4/0.5 NMOS, Cc 2 pF), buffer model with a pole pair (doc/notes/margins.md)
+     - supply_current SUPPLY54, supply_current_code55 SUPPLY55; buffer_phase_margin BUFFER_PM
+   * - pair flicker led the 10 kHz noise (12 um2 devices)
+     - minor
+     - pair and triode units of 6/4, four times the area at W/L 3; C2 of 17 units for the Q that the larger gates raised
+     - dr_10khz DR10K, dr_trimmed_10khz DR10KT
+   * - monotonicity under mismatch rests on the exponent stages
+     - minor
+     - none in the circuit. The spread of a single OTA's step at the x16 carry (codes 37 to 38) is 0.98 % (20 samples, ota_prog with bias, scratch run)
+     - monotonic_3sigma row MONO3
+   * - comments that were not true (bias currents and units, mirror 1 drain voltage, mirror 3 units, buffer bench exponent, margins note, layout fault text, trim fault text, layout area printout)
+     - minor
+     - comments corrected; the area now comes from the GDS bounding box (tools/layout_area.py, 40,071 um2)
+     - read against the runs named in each comment
+   * - ratio tables' digests renewed by hand, -40 and 85 C tables never rebuilt
+     - serious
+     - digest over the simulated netlists with comments dropped; the steps bench rebuilds all three tables at tt
+     - ratio_table_reference and ratio_table_drift at -40, 27 and 85 C (steps); tests in tests/test_trim.py and tests/test_bench.py
+   * - tests that did not bite (temperature weight, log distance, corner check, Q window, higher harmonics)
+     - minor
+     - a case for each, each seen to fail against its mutation
+     - tests/test_trim.py, tests/test_measure.py
+   * - dr took the swing of its check run and set the tone at the nominal fc/5; ota_step could not fail its -5 % side
+     - minor
+     - swing interpolated at -40 dBc between the two runs nearest it, tone at the measured fc/5; ota_step prints its smallest and largest overshoot
+     - tests/test_trimmed.py; dr rows; ota_step_overshoot OTASTEP
+   * - the logic bench checked the logic against a model of the logic only
+     - serious
+     - biquad_ctrl under d_cosim drives the Verilog-A filter through writes, trims and saturations (tb/logic_model.py)
+     - logic_bench LOGIC; the trim fault gives 2062 failures
+   * - records of operating points, noise by device and DC levels not built
+     - minor
+     - `make records` writes them (doc/records/)
+     - no analog device with a negative margin at any corner at the 1 MHz setting
+   * - CI did not check klayout, openroad and FLOW_HOME; README without tool sources and versions; figures from an older commit
+     - minor
+     - .ci/run checks them first and prints versions; README tool table
+     - the clean-clone run of this commit
+   * - signoff's LVS passes one of 128 tail units on the other tail half
+     - serious
+     - make layout compares the merged unit counts with the schematic exactly (tools/check_units.py); listed as a tool row in signoff/pending
+     - tests/test_check_units.py with a one-unit patch; make layout on a copy with one bit-7 unit moved fails
+   * - ota_prog's only row did not see wiring
+     - minor
+     - excess_phase_1mhz row, limit 5.05 degrees of lag from the Q budget and the C2 to C1 ratio
+     - PHASE
+   * - the THD benches set 100 mV peak from vout against ground, while vcm moves with the input current (6 % at 200 kHz with the larger pair), so the tone was 188 mVpp
+     - minor
+     - drive scaled from vout against vcm
+     - thd vout_vpp 0.199 at every corner
