@@ -179,23 +179,23 @@ A third review looked at the filter where a trimmed part runs, and at the verifi
    * - one pair geometry spreads its overdrive about three times over the trimmed corners; THD -35.7 dBc at ff_cold, code 47
      - serious
      - not mended. Three attempts (vcm 18/25 vdd, pair W/L 2, pair at four times the area) moved the trade and did not close it; a thermometer of switched triode segments that sets Gm at one tail current is the next step
-     - thd_trimmed_1mhz row, pending: THD_TRIMMED
+     - thd_trimmed_1mhz row, pending: -34.2 dBc at ff_cold (code 47), -38.9 dBc at ss_hot (code 61), -44.5 tt, -41.7 ss_cold
    * - tail units in triode at the top words at ss_hot (60 mV against 123 mV)
      - serious
      - not mended, for the same cause: at a fixed gm the hot, slow part needs the most overdrive
-     - tail_headroom_mv row, pending: HEADROOM
+     - tail_headroom_mv row, pending: -43 mV at ss_hot (code 63), -8 mV at the trimmed code 61; +28 mV at ss_cold
    * - supply current 0.597 mA at code 54 and 0.650 mA at code 55
      - serious
      - buffer second stage from 80 to 50 uA (4/0.5 NMOS, Cc 2 pF), buffer model with a pole pair (doc/notes/margins.md)
-     - supply_current SUPPLY54, supply_current_code55 SUPPLY55; buffer_phase_margin BUFFER_PM
+     - supply_current 0.545 mA, supply_current_code55 0.593 mA (tt); buffer_phase_margin 69 to 82 deg
    * - pair flicker led the 10 kHz noise (12 um2 devices)
      - minor
      - pair and triode units of 6/4, four times the area at W/L 3; C2 of 17 units for the Q that the larger gates raised
-     - dr_10khz DR10K, dr_trimmed_10khz DR10KT
+     - in-band noise at ss_cold 60 to 48 uV; dr_10khz 51.3 to 53.4 dB, dr_trimmed_10khz 50.9 to 53.9 dB
    * - monotonicity under mismatch rests on the exponent stages
      - minor
      - none in the circuit. The spread of a single OTA's step at the x16 carry (codes 37 to 38) is 0.98 % (20 samples, ota_prog with bias, scratch run)
-     - monotonic_3sigma row MONO3
+     - monotonic_3sigma 1.50 % (mean less 3 sigma of 20 samples), smallest sample 2.11 %
    * - comments that were not true (bias currents and units, mirror 1 drain voltage, mirror 3 units, buffer bench exponent, margins note, layout fault text, trim fault text, layout area printout)
      - minor
      - comments corrected; the area now comes from the GDS bounding box (tools/layout_area.py, 40,071 um2)
@@ -211,11 +211,11 @@ A third review looked at the filter where a trimmed part runs, and at the verifi
    * - dr took the swing of its check run and set the tone at the nominal fc/5; ota_step could not fail its -5 % side
      - minor
      - swing interpolated at -40 dBc between the two runs nearest it, tone at the measured fc/5; ota_step prints its smallest and largest overshoot
-     - tests/test_trimmed.py; dr rows; ota_step_overshoot OTASTEP
+     - tests/test_trimmed.py; dr rows; ota_step_overshoot 0.0 to 5.9 %, both ends judged
    * - the logic bench checked the logic against a model of the logic only
      - serious
      - biquad_ctrl under d_cosim drives the Verilog-A filter through writes, trims and saturations (tb/logic_model.py)
-     - logic_bench LOGIC; the trim fault gives 2062 failures
+     - logic_bench 0 failures; the trim fault gives 2062 failures
    * - records of operating points, noise by device and DC levels not built
      - minor
      - `make records` writes them (doc/records/)
@@ -231,7 +231,7 @@ A third review looked at the filter where a trimmed part runs, and at the verifi
    * - ota_prog's only row did not see wiring
      - minor
      - excess_phase_1mhz row, limit 5.05 degrees of lag from the Q budget and the C2 to C1 ratio
-     - PHASE
+     - 2.7 to 3.9 degrees of lag over the corners (extracted), 1.8 to 2.7 on the schematic with the earlier 3/2 pair
    * - the THD benches set 100 mV peak from vout against ground, while vcm moves with the input current (6 % at 200 kHz with the larger pair), so the tone was 188 mVpp
      - minor
      - drive scaled from vout against vcm

@@ -214,28 +214,8 @@ def model_cutoffs(settings, folder):
     """
     folder.mkdir(exist_ok=True)
     header, netlist = bench.typical_folder(folder, ("ota_prog", "bias", "vcm_gen", "buffer"))
-    control = "".join(model.block_lines(rng, code, f"block_{rng}_{code}") for rng, code in settings)
-    control += model.buffer_lines("buffer.dat")
-    bench.run(model.block_deck("logic: ota_prog and buffer alone, tt", header, netlist, control), folder, "blocks")
-    try:
-        data = read_wrdata(folder / "buffer.dat")
-        buffer = model.fit_buffer(data["frequency"], data["v(bout)"], -data["i(Vbin)"])
-    except (MeasurementError, KeyError) as error:
-        raise bench.BenchError(f"{folder / 'buffer.dat'}: {error}") from None
-    blocks = {setting: model.read_block(folder / f"block_{setting[0]}_{setting[1]}") for setting in settings}
-
-    matched = {setting: bench.nominal_cutoff(*setting) for setting in settings}
-    for _ in range(2):
-        try:
-            parameters = {setting: model.fit_ota(*blocks[setting], matched[setting]) for setting in settings}
-        except MeasurementError as error:
-            raise bench.BenchError(f"ota_prog fit: {error}") from None
-        control = "".join(model.model_lines(rng, code, parameters[rng, code], buffer, f"model_{rng}_{code}.dat")
-                          for rng, code in settings)
-        bench.run(model.model_deck("logic: model filter, tt", header, netlist, control), folder, "model")
-        matched = {setting: model.response_figures(folder / f"model_{setting[0]}_{setting[1]}.dat")[0]
-                   for setting in settings}
-    return matched
+    _, _, figures = model.fit_filter(header, netlist, folder, settings, "logic, tt")
+    return {setting: figures[setting][0] for setting in settings}
 
 
 def check_compiled(pairs):

@@ -291,3 +291,35 @@ def write_codemap(path, settings, words, figures, parameters, transistors):
             measured = transistors.get((rng, code))
             compared = f"{measured:.6e},{100 * (fc / measured - 1):.4f}" if measured else ","
             table.write(f"{rng},{code},{man},{exp},{fc:.6e},{q:.5f},{ota.gm:.6e},{ota.fp:.6e},{compared}\n")
+
+
+def fit_filter(header, netlist, folder, settings, title):
+    """Model parameters and model filter figures at each setting, fitted to ota_prog and the buffer alone.
+
+    Each OTA is matched first at the setting's typical cutoff and then at the
+    model's own. Returns the OTA parameters by setting, the buffer's, and the
+    model's (cutoff, Q) by setting.
+    """
+    folder = Path(folder)
+    control = "".join(block_lines(rng, code, f"block_{rng}_{code}") for rng, code in settings)
+    control += buffer_lines("buffer.dat")
+    bench.run(block_deck(f"{title}: ota_prog and buffer alone", header, netlist, control), folder, "blocks")
+    try:
+        data = read_wrdata(folder / "buffer.dat")
+        buffer = fit_buffer(data["frequency"], data["v(bout)"], -data["i(Vbin)"])
+    except (MeasurementError, KeyError) as error:
+        raise bench.BenchError(f"{folder / 'buffer.dat'}: {error}") from None
+    blocks = {setting: read_block(folder / f"block_{setting[0]}_{setting[1]}") for setting in settings}
+
+    matched = {setting: bench.nominal_cutoff(*setting) for setting in settings}
+    for _ in range(2):
+        try:
+            parameters = {setting: fit_ota(*blocks[setting], matched[setting]) for setting in settings}
+        except MeasurementError as error:
+            raise bench.BenchError(f"ota_prog fit: {error}") from None
+        control = "".join(model_lines(rng, code, parameters[rng, code], buffer, f"model_{rng}_{code}.dat")
+                          for rng, code in settings)
+        bench.run(model_deck(f"{title}: model filter", header, netlist, control), folder, "model")
+        figures = {setting: response_figures(folder / f"model_{setting[0]}_{setting[1]}.dat") for setting in settings}
+        matched = {setting: figures[setting][0] for setting in settings}
+    return parameters, buffer, figures

@@ -24,29 +24,35 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The table and the paragraphs after it are from the `.ci/run` of commit b0fd87d on a fresh clone (four corners, 20 mismatch samples at tt; 853 s on 8 cores), whose verdicts were SIGNOFF PASS for signoff/biquad.toml and for signoff/ota_prog.toml. signoff/pending is empty. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The table and the paragraphs after it are from the `.ci/run` of commit ce3c182 on a fresh clone (four corners, 20 mismatch samples at tt; 1665 s on 8 cores). Its verdicts were SIGNOFF OPEN for signoff/biquad.toml, open only on the two rows at the trimmed codes below, and SIGNOFF PASS for signoff/ota_prog.toml. signoff/pending lists those two rows and the tool row on LVS. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|
-| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.14 | -0.21 | -0.10 | -0.11 | whole |
-| gain at 5 MHz, same run (dB) | -31.8 | -33.8 | -25.9 | -32.7 | whole |
-| cutoff of the lowest and highest code (kHz) | 6.57, 1537 | 4.96, 1150 | 9.06, 2260 | 6.30, 1580 | ac |
-| Q at the 1 MHz and 10 kHz settings | 0.700, 0.731 | 0.698, 0.726 | 0.701, 0.736 | 0.705, 0.725 | ac |
-| smallest and largest code step (%) | 3.87, 5.54 | 3.91, 5.75 | 3.70, 5.56 | 4.25, 5.64 | steps |
-| cutoff after trim to 100 kHz, low and high range (%) | -2.34, +0.44 | -1.26, +2.12 | +0.02, -1.84 | -2.25, 0.00 | trim |
-| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | -1.83, -0.02 | +1.20, +3.39 | +0.11, -0.73 | -0.93, -0.16 | trim |
-| THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -46.2 | -44.6 | -45.8 | -43.4 | thd |
-| dynamic range at the 1 MHz and 10 kHz settings (dB) | 56.2, 50.7 | 55.5, 50.7 | 56.0, 50.7 | 55.9, 50.3 | dr |
-| step overshoot of ota_prog, worst of four codes (%) | 4.1 | 13.5 | 5.8 | 4.8 | ota_step |
-| buffer phase margin into 5 pF (deg) | 79 | 84 | 74 | 87 | buffer |
-| model cutoff against the transistors, largest error (%) | 1.01 | 0.89 | 1.13 | 1.70 | model |
-| supply current at the 1 MHz setting (mA) | 0.597 | | | | idd |
+| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.11 | -0.21 | -0.07 | -0.10 | whole |
+| gain at 5 MHz, same run (dB) | -27.7 | -28.0 | -25.6 | -29.0 | whole |
+| cutoff of the lowest and highest code (kHz) | 6.51, 1547 | 4.92, 1135 | 8.96, 2293 | 6.27, 1607 | ac |
+| Q at the 1 MHz and 10 kHz settings | 0.697, 0.729 | 0.693, 0.722 | 0.703, 0.737 | 0.702, 0.722 | ac |
+| smallest and largest code step (%) | 4.07, 5.70 | 4.02, 5.73 | 3.60, 5.69 | 4.37, 5.69 | steps |
+| cutoff after trim to 100 kHz, low and high range (%) | +0.90, +0.88 | +1.74, +1.62 | -0.67, -2.00 | -1.46, +0.46 | trim |
+| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | +2.18, +0.25 | +0.03, +2.97 | +3.78, +0.45 | -1.71, +2.29 | trim |
+| THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -44.5 | -43.6 | -43.8 | -41.9 | thd |
+| dynamic range at the 1 MHz and 10 kHz settings (dB) | 56.5, 52.6 | 57.1, 53.4 | 55.0, 51.3 | 56.5, 52.5 | dr |
+| code the trim returns for 1 MHz | 54 | 61 | 47 | 54 | trimmed |
+| THD there, 200 mVpp at one fifth of cutoff (dBc) | -44.5 | **-38.9** | **-34.2** | -41.7 | trimmed |
+| smallest tail headroom, trimmed and top codes (mV) | 84 | **-43** | 239 | 28 | trimmed |
+| dynamic range at the trimmed 1 MHz and 10 kHz codes (dB) | 56.5, 52.6 | 51.7, 53.9 | 53.2, 50.9 | 56.5, 52.5 | dr_trimmed |
+| step overshoot of ota_prog, smallest and largest of four codes (%) | 0.0, 5.4 | 0.0, 5.5 | 0.0, 5.9 | 0.0, 4.8 | ota_step |
+| buffer phase margin into 5 pF (deg) | 73 | 77 | 69 | 82 | buffer |
+| model cutoff against the transistors, largest error (%) | 0.94 | 0.96 | 0.97 | 1.77 | model |
+| supply current at the 1 MHz setting and one code above (mA) | 0.545, 0.593 | | | | idd |
 
-Over 20 mismatch samples at tt, Q spans 0.688 to 0.708 at the 1 MHz setting and 0.709 to 0.754 at the 10 kHz setting, and the smallest code step is 2.25 %. Every trim takes the ratio table at the corner's temperature (doc/notes/trim_drift.md). Q stays within the 5 % stretch rows at every corner. The cutoff reaches 1150 kHz at ss_hot, short of the 1.5 MHz stretch row. Reaching it would take about 1.5 times the tail current at the top codes, where the tail units already sit near triode, and a span per range that the 6 % step limit leaves no room for, because the high range's bottom code is pinned by the 100 kHz trim at ff_cold. The control logic's bench has 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.96 ns of setup slack and 0.20 ns of hold slack.
+The figures in bold miss their rows (thd_trimmed_1mhz at most -40 dBc, tail_headroom_mv at least 0 mV), which stand in signoff/pending. A trimmed part runs at the code its trim returns, and one pair geometry spreads its overdrive about three times from the fast cold part to the slow hot one: the fast part's pair is too near weak inversion for its third harmonic, and the slow hot part's tail units fall under 4 UT at the top codes. doc/notes/trimmed_thd.md records three attempts and the next step.
+
+Over 20 mismatch samples at tt, Q spans 0.690 to 0.704 at the 1 MHz setting and 0.711 to 0.749 at the 10 kHz setting, the smallest code step is 2.11 %, and its mean less three standard deviations is 1.50 % (row monotonic_3sigma, at least 1 %). Every trim takes the ratio table at the corner's temperature (doc/notes/trim_drift.md). Q stays within the 5 % stretch rows at every corner. The cutoff reaches 1135 kHz at ss_hot, short of the 1.5 MHz stretch row, because the tail units are already under 4 UT at the top codes there. The control logic drives the Verilog-A model in its bench with 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.94 ns of setup slack and 0.23 ns of hold slack.
 
 ### ota_prog alone
 
-`signoff run signoff/ota_prog.toml` (kind analog, four corners, on the same commit) passes: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and a transconductance at the 1 MHz word of 119.4 uS (ss_hot) to 171.6 uS, against the 100 uS that the trim needs (extracted). The cell is 39,333 um2. The planted layout fault, an output unit of each mirror drawn on the input net, is caught by LVS. doc/notes/layout.md describes the floorplan and the matching, and doc/ota_prog_layout.png shows it.
+`signoff run signoff/ota_prog.toml` (kind analog, four corners, same run) passes: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, a transconductance at the 1 MHz word of 119.2 uS (ss_hot) to 173.0 uS against the 100 uS that the trim needs, and an excess phase at 1 MHz of 2.7 to 3.9 degrees of lag against the 5.05 degrees that Q's budget leaves (extracted). The cell is 40,071 um2 (GDS bounding box). `make layout` also compares the extracted unit counts with the schematic exactly, because signoff's LVS compares merged widths within 1 %. The planted layout fault, the ten output units of each mirror drawn on the input net, is caught by LVS. doc/notes/layout.md describes the floorplan and the matching, and doc/ota_prog_layout.png shows it.
 
 ### Untrimmed cutoff spread
 
@@ -54,12 +60,12 @@ The cutoff at a fixed code moves with process, supply and temperature, and the t
 
 | Setting | tt | ss_hot | ff_cold | ss_cold | Spread |
 |---|---|---|---|---|---|
-| 1 MHz setting (high, code 54), kHz | 999.9 | 753.7 | 1420 | 998.4 | -25 % to +42 % |
-| 10 kHz setting (low, code 8), kHz | 9.82 | 7.44 | 13.47 | 9.39 | -24 % to +37 % |
-| high-range reference (code 7), kHz | 100.4 | 75.5 | 138.5 | 95.7 | -25 % to +38 % |
-| low-range reference (code 54), kHz | 97.7 | 74.3 | 137.1 | 97.8 | -24 % to +40 % |
+| 1 MHz setting (high, code 54), kHz | 1002.5 | 754.2 | 1437.9 | 1022.9 | -25 % to +43 % |
+| 10 kHz setting (low, code 9), kHz | 10.22 | 7.75 | 14.00 | 9.83 | -24 % to +37 % |
+| high-range reference (code 7), kHz | 100.9 | 75.5 | 139.8 | 96.2 | -25 % to +39 % |
+| low-range reference (code 55), kHz | 100.9 | 76.6 | 143.2 | 103.8 | -24 % to +42 % |
 
-The fine law comes from `make law` at tt and the ratio tables from `make ratio-table` at typical process and -40, 27 and 85 C, all with the extracted ota_prog (`make layout`). A row that is not met, or a part that is not built, is listed in signoff/pending, which CI prints.
+The fine law comes from `make law` at tt and the ratio tables from `make ratio-table` at typical process and -40, 27 and 85 C, all with the extracted ota_prog (`make layout`). `make records` writes the operating point of every device of one ota_prog and the buffer, the noise by device and the DC levels of x and y at each corner (doc/records/). A row that is not met, or a part that is not built, is listed in signoff/pending, which CI prints.
 
 ## Tools and set-up
 

@@ -10,7 +10,7 @@ Fix: the output goes to its own source at 0.68 vdd, as in the filter where the i
 
 ## Failure: the anchor from the arrays alone put the 1 MHz setting high
 
-The first anchor was the Gm that gives 1 MHz with C1 and C2 of the MIM arrays alone, 133.2 uS. The filter then gave 1031 kHz at code 54 at tt, because the OTAs' own capacitance, the buffer's input and the wire loads add to both nodes. The anchor is therefore set from the typical sweep of `make ratio-table`. It was 129.2 uS for the first ota_prog and 130.1 uS for the redesigned one with C1 of 37 units (schematic). With ota_prog drawn, `make law` and `make ratio-table` simulate its extracted netlist, and with C1 of 39 units the anchor was 137.4 uS: the sweep gave 998.4 kHz at code 54 and 9.96 kHz at the 10 kHz setting, low-range code 8 (extracted ota_prog, tt; doc/notes/layout.md). With mirror 3's cascodes in their own p-well (doc/notes/step_top.md) the same anchor gave 983.1 kHz and 9.70 kHz, and the low-range reference moved to code 55. The anchor is now 139.8 uS, which gives 999.8 kHz at code 54 and 9.82 kHz at code 8, with the reference codes back at 54 (low) and 7 (high) (make law, make ratio-table, extracted ota_prog, tt).
+The first anchor was the Gm that gives 1 MHz with C1 and C2 of the MIM arrays alone, 133.2 uS. The filter then gave 1031 kHz at code 54 at tt, because the OTAs' own capacitance, the buffer's input and the wire loads add to both nodes. The anchor is therefore set from the typical sweep of `make ratio-table`. It was 129.2 uS for the first ota_prog and 130.1 uS for the redesigned one with C1 of 37 units (schematic). With ota_prog drawn, `make law` and `make ratio-table` simulate its extracted netlist, and with C1 of 39 units the anchor was 137.4 uS: the sweep gave 998.4 kHz at code 54 and 9.96 kHz at the 10 kHz setting, low-range code 8 (extracted ota_prog, tt; doc/notes/layout.md). With mirror 3's cascodes in their own p-well (doc/notes/step_top.md) the same anchor gave 983.1 kHz and 9.70 kHz, and the low-range reference moved to code 55. The anchor was then 139.8 uS, which gave 999.8 kHz at code 54 and 9.82 kHz at code 8, with the reference codes back at 54 (low) and 7 (high). With the 6/4 pair, the 50 uA buffer stage and C2 of 17 units the anchor is 139.7 uS, which gives 1002 kHz at code 54. The low range now sits 2.7 % under the high range divided by 100, so 9.73 kHz at code 8 and 10.22 kHz at code 9: code 9 is nearest 10 kHz and is the 10 kHz setting, and the low-range reference is code 55 at 100.9 kHz. Moving the anchor up to keep code 8 would have cost the supply current at code 55 the last of its margin (make law, make ratio-table, extracted ota_prog, tt).
 
 ## Failure: the kit's library call made sweeps slow
 

@@ -4,7 +4,7 @@
 
 The script draws rows of units of one device each. A unit's gate drops on m1 to a gate track under its row, and its two diffusion columns reach the source and drain tracks, which run on m2 over the device. Every track runs left to its net's m3 trunk; trunks whose rows do not overlap share a column. Each row has a tap strip on its supply, and the p rows sit in one n-well. Matching:
 
-- input pair and triode devices: 3/2 units in two rows that mirror each other (common centroid), end dummies;
+- input pair and triode devices: 6/4 units (3/2 until the pair's flicker was cut) in two rows that mirror each other (common centroid), end dummies;
 - tail DAC: 16 rows of 32 units of 2/1 with the two halves (s1, s2) alternating along every row; the bit rows are ordered 7 6 7 5 7 6 7 4 L 7 6 7 5 7 6 7, symmetric about the middle, and the row L holds bits 0 to 3 in a symmetric pattern of pairs;
 - PMOS mirrors: four rows of 28 units of 4/2 each, input and output units alternating in the two middle rows, end dummies;
 - mirror 3: input and output units alternating, second row of each pair mirrored; the two cascode rows in a p-well isolated by deep n-well (the kit's deep n-well region with its n-well ring on vdd), whose taps go to a3;
@@ -49,3 +49,5 @@ Fix: mirror 3's lower devices are 32/1 (were 16/1), which lowers n3 and gives 10
 The whole bench read -23.9 dB at 5 MHz, against -24 dB, where the ac response gives -29.7 dB. The two tones are referred to vcm, and the source's return current left 0.73 mV of the 10 mV, 5 MHz tone on vcm, which the bench subtracts from vout. vcm_gen had 3.3 pF of decoupling.
 
 Fix: vcm_gen's decoupling is 16 um units, about 13 pF, in the same 17:8 split. The whole bench then reads -31.7 dB at tt and -25.9 dB at ff_cold, the worst corner (.ci/run on a fresh clone).
+
+make layout also compares the merged unit counts of the extraction with the schematic exactly (tools/check_units.py), by model, terminal nets, w and l, and removes the netlist on any difference. signoff's LVS compares merged widths within 1 %, so one tail unit of 128 drawn on the wrong half passes it and only this check sees it. The footprint printed by make layout is the GDS bounding box (tools/layout_area.py): 40,071 um2 with the 6/4 pair.
