@@ -178,7 +178,7 @@ A third review looked at the filter where a trimmed part runs, and at the verifi
      - Covered by, result
    * - one pair geometry spreads its overdrive about three times over the trimmed corners; THD -35.7 dBc at ff_cold, code 47
      - serious
-     - not mended. Three attempts (vcm 18/25 vdd, pair W/L 2, pair at four times the area) moved the trade and did not close it; a thermometer of switched triode segments that sets Gm at one tail current is the next step
+     - not mended. Three attempts (vcm 18/25 vdd, pair W/L 2, pair at four times the area) moved the trade and did not close it; switched triode segments that set Gm at one tail current are the next step, and a hand-set prototype met -40 dBc at both ends (schematic)
      - thd_trimmed_1mhz row, pending: -34.2 dBc at ff_cold (code 47), -38.9 dBc at ss_hot (code 61), -44.5 tt, -41.7 ss_cold
    * - tail units in triode at the top words at ss_hot (60 mV against 123 mV)
      - serious

@@ -46,7 +46,7 @@ ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes fro
 | model cutoff against the transistors, largest error (%) | 0.94 | 0.96 | 0.97 | 1.77 | model |
 | supply current at the 1 MHz setting and one code above (mA) | 0.545, 0.593 | | | | idd |
 
-The figures in bold miss their rows (thd_trimmed_1mhz at most -40 dBc, tail_headroom_mv at least 0 mV), which stand in signoff/pending. A trimmed part runs at the code its trim returns, and one pair geometry spreads its overdrive about three times from the fast cold part to the slow hot one: the fast part's pair is too near weak inversion for its third harmonic, and the slow hot part's tail units fall under 4 UT at the top codes. doc/notes/trimmed_thd.md records three attempts and the next step.
+The figures in bold miss their rows (thd_trimmed_1mhz at most -40 dBc, tail_headroom_mv at least 0 mV), which stand in signoff/pending. A trimmed part runs at the code its trim returns, and one pair geometry spreads its overdrive about three times from the fast cold part to the slow hot one: the fast part's pair is too near weak inversion for its third harmonic, and the slow hot part's tail units fall under 4 UT at the top codes. doc/notes/trimmed_thd.md records three attempts and a hand-set prototype of the next step, switched triode segments, which met -40 dBc at both corners on the schematic.
 
 Over 20 mismatch samples at tt, Q spans 0.690 to 0.704 at the 1 MHz setting and 0.711 to 0.749 at the 10 kHz setting, the smallest code step is 2.11 %, and its mean less three standard deviations is 1.50 % (row monotonic_3sigma, at least 1 %). Every trim takes the ratio table at the corner's temperature (doc/notes/trim_drift.md). Q stays within the 5 % stretch rows at every corner. The cutoff reaches 1135 kHz at ss_hot, short of the 1.5 MHz stretch row, because the tail units are already under 4 UT at the top codes there. The control logic drives the Verilog-A model in its bench with 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.94 ns of setup slack and 0.23 ns of hold slack.
 

@@ -26,4 +26,13 @@ The three attempts show the trade. Any single pair geometry that is linear enoug
 
 ## Next step
 
-The spread can be taken out of the overdrive only if Gm changes at a fixed tail current over the codes where 1 MHz lands (47 to 61). The triode degeneration does that exactly: the pair behaves as a plain pair whose output is scaled by k/(1+k), at every inversion level, so switching triode units on the input gates changes Gm by a ratio that no corner moves. A thermometer of triode segments that takes k from about 1 to 10 over those codes at one tail current would hold the tail current, and with it the overdrive, within sqrt(2.1) = 1.45 times from ff_cold to ss_hot (mobility alone), against three times today. That needs gate switches on the segments, their control bits in the law and in biquad_ctrl, a law generator that chooses the segment count with the DAC word, and the layout rows. It is the plan for these two rows.
+The spread can be taken out of the overdrive only if Gm changes at a fixed tail current over the codes where 1 MHz lands (47 to 61). The triode degeneration does that: the pair behaves as a plain pair whose output is scaled by k/(1+k) (k the triode-to-input W/L ratio), at every inversion level in the EKV model, so a change of k moves Gm by a ratio that the corner barely moves. The supply row fixes the typical part at k = 3 and its present current. At that current the fast cold part needs k/(1+k) about 0.69 times the typical 0.75, so k near 1, and the slow hot part about 1.37 times, so k of 15 or more with a little more current. The overdrive then spreads only with mobility, sqrt(2.1) = 1.45 times, against three times today.
+
+A prototype checked this on the schematic, with the triode devices' unit count set by hand in place of switched segments (no switch parasitics), at the tail word of code 54 (scratch runs of this commit's cells):
+
+| Corner | k | Cutoff | THD | Tail sources | Supply |
+|---|---|---|---|---|---|
+| ff_cold | 1 (2 units) | 918 kHz | -42.8 dBc (H3 -43.7) | 447 mV | 0.557 mA |
+| ss_hot | 30 (60 units) | 895 kHz | -41.6 dBc (H2 -41.8) | 235 mV | 0.531 mA |
+
+Both parts sit a code or two under 1 MHz, and both meet -40 dBc, where one geometry gives -34 and -39 dBc at their trimmed codes. Building it needs gate switches on thermometer segments of the triode devices (an on segment's gate on its input, an off one's on vss), their control bits from the law in biquad_ctrl, a law generator that chooses the segment count with the DAC word so that each code still steps 5.2 % at tt, the layout rows, and the ratio tables and model from the new block. That is the plan for these two rows.
