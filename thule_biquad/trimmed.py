@@ -1,10 +1,7 @@
 """The settings that a trimmed part runs, and what is measured there: linearity, dynamic range and tail headroom."""
 
-import math
 import re
 from pathlib import Path
-
-import numpy as np
 
 from . import bench, trim
 from .measure import MeasurementError, dr_db, integrated_noise, read_wrdata, swing_for_thd, thd, tone
@@ -18,14 +15,6 @@ OTA_INSTANCES = ("x_in", "x_int1", "x_int2", "x_damp")
 
 # Trim
 
-def reference_cutoffs(header, netlist, run_folder, table, ranges):
-    """Cutoff measured at each range's reference code, as in production."""
-    run_folder = Path(run_folder)
-    control = "".join(bench.ac_lines(rng, table[rng].reference_code, f"reference_{rng}.dat") for rng in ranges)
-    bench.run(bench.filter_deck("reference codes", header, netlist, control), run_folder, "reference")
-    return {rng: bench.measured_cutoff(run_folder / f"reference_{rng}.dat") for rng in ranges}
-
-
 def trimmed_codes(header, netlist, run_folder, targets=TARGETS):
     """Trimmed code of every target, from one measured cutoff per range and the table at the header's temperature.
 
@@ -33,7 +22,9 @@ def trimmed_codes(header, netlist, run_folder, targets=TARGETS):
     """
     table = trim.table_at(bench.ratio_tables(), bench.header_temperature(header))
     digest = trim.netlist_digest(bench.netlists() + bench.law_files())
-    measured = reference_cutoffs(header, netlist, run_folder, table, list(targets))
+    references = [(rng, table[rng].reference_code) for rng in targets]
+    cutoffs = measured_cutoffs(header, netlist, run_folder, references, "reference")
+    measured = {rng: cutoffs[rng, code] for rng, code in references}
     codes = {(rng, target): trim.trim_code(table, rng, table[rng].reference_code, measured[rng], target, digest)
              for rng, range_targets in targets.items() for target in range_targets}
     return codes, measured

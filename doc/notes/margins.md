@@ -27,3 +27,7 @@ The nominal Q is 0.739 at tt, 4.5 % above 0.707, because mirror 3 adds about 2 d
 ## Supply current
 
 With the buffer's second stage at 80 uA, the largest fixed current, the filter drew 0.597 mA at code 54 and 0.650 mA at code 55 at tt, so a typical part trimmed one code up missed the supply row. The second stage now runs at 50 uA. Its NMOS is 4/0.5, which keeps out1 high enough for the input pair at the ff_cold peak, and Cc is 2 pF, which keeps 69 degrees of phase margin at ff_cold (buffer alone). Two other cuts were run on the buffer alone. 40 uA with a 3/0.5 NMOS and Cc of 1.8 pF gave 57 degrees at ff_cold. 40 uA with Cc of 2.6 pF gave 71 degrees, but its loop crossed over at 4.7 MHz at ss_hot, and the model's buffer fit and its Q fit at the top high-range code at ff_cold no longer held within their limits. The buffer model now has a pole pair in place of its single pole, so that it follows the buffer's second-order roll-off.
+
+## THD drive referred to vcm
+
+The thd bench scaled its source for 100 mV peak from the .ac gain of vout against ground. The source sits on vcm, and the input current through the gate capacitance of x_in moves vcm, by 6 % of the tone at 200 kHz with the 6/4 pair, so the output tone was 188 mVpp where the row asks for 200. Both THD benches now scale from vout against vcm, which is what their post measures, and read 0.199 to 0.200 Vpp at every corner. THD is about 0.5 dB worse for it.
