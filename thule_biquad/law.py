@@ -14,8 +14,44 @@ ANCHOR_GM = 133e-6
 COMMAND = "python3 -m thule_biquad.law"
 
 
+FRACTION_MIN = -16
+FRACTION_MAX = 15
+FRACTION_SCALE = 256
+
+
 class LawError(ValueError):
     """The fine law cannot be built from the candidates given."""
+
+
+# Fraction
+
+def scaled_word(man, exp, fraction):
+    """The DAC word (man, exp, clipped) that biquad_ctrl puts out for a law word and a trim fraction.
+
+    The mantissa is scaled by (256 + fraction) / 256 and rounded half up. A
+    result above 255 is halved and the exponent raised; one below 128 is doubled
+    and the exponent lowered. At exponent 7 a result above 255 clips to 255, and
+    at exponent 0 a result below 128 stays as it is, since the DAC takes any
+    mantissa. clipped is True only for the clip at exponent 7.
+    """
+    for value, name, low, high in ((man, "man", 0, 255), (exp, "exp", 0, 7),
+                                   (fraction, "fraction", FRACTION_MIN, FRACTION_MAX)):
+        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+            raise LawError(f"{name} must be an integer from {low} to {high}, got {value!r}")
+    product = man * (FRACTION_SCALE + fraction)
+    scaled = (product + 128) >> 8
+    if scaled > 255:
+        if exp == 7:
+            return 255, 7, True
+        return (product + 256) >> 9, exp + 1, False
+    if scaled < 128 and exp > 0:
+        return (product + 64) >> 7, exp - 1, False
+    return scaled, exp, False
+
+
+def word_value(man, exp):
+    """Tail current of a DAC word in units of the smallest mantissa step at exponent 0."""
+    return man * 2 ** exp
 
 
 # Candidates
