@@ -6,6 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import law as fine_law
 from . import trim
 from .measure import MeasurementError, cutoff, read_wrdata
 
@@ -154,10 +155,26 @@ Cload vout 0 5p
 """ + control_section(control, setup=OPTRAN)
 
 
-def select(rng, code):
+def word(code, fraction=0):
+    """DAC word (man, exp) of a fine code, scaled by a trim fraction as biquad_ctrl scales it."""
+    man, exp = law()[code]
+    try:
+        man, exp, _ = fine_law.scaled_word(man, exp, fraction)
+    except fine_law.LawError as error:
+        raise BenchError(f"code {code}, fraction {fraction}: {error}") from None
+    return man, exp
+
+
+def label(setting):
+    """File-name label of a setting (range, code) or (range, code, fraction)."""
+    rng, code, *rest = setting
+    fraction = rest[0] if rest else 0
+    return f"{rng}_{code}" if fraction == 0 else f"{rng}_{code}_f{fraction}"
+
+
+def select(rng, code, fraction=0):
     """Control lines that apply one setting and log its operating point to op.txt."""
-    words = law()
-    man, exp = words[code]
+    man, exp = word(code, fraction)
     return (f"alterparam rngp = {1 if rng == 'high' else 0}\n"
             f"alterparam manp = {man}\n"
             f"alterparam expp = {exp}\n"
@@ -169,10 +186,10 @@ def select(rng, code):
             "destroy all\n")
 
 
-def ac_lines(rng, code, output, points=100, below=30.0, above=6.0):
+def ac_lines(rng, code, output, points=100, below=30.0, above=6.0, fraction=0):
     """Control lines for an .ac sweep around a setting's cutoff, written to output."""
     fc = nominal_cutoff(rng, code)
-    return (select(rng, code)
+    return (select(rng, code, fraction)
             + f"ac dec {points} {fc / below:.6g} {fc * above:.6g}\n"
             + f"wrdata {output} v(vout) v(vin)\n")
 

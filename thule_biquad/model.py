@@ -84,9 +84,9 @@ Cload bout 0 5p
 """ + bench.control_section(control)
 
 
-def block_lines(rng, code, output):
+def block_lines(rng, code, output, fraction=0):
     """Control lines for the three .ac runs of ota_prog at one setting, one file per driven port."""
-    man, exp = bench.law()[code]
+    man, exp = bench.word(code, fraction)
     fc = bench.nominal_cutoff(rng, code)
     sweep = f"ac dec 20 {fc * SWEEP[0]:.6g} {fc * SWEEP[1]:.6g}\n"
     lines = (f"alterparam rngp = {1 if rng == 'high' else 0}\n"
@@ -280,17 +280,20 @@ def agreement(model, transistors):
     return abs(errors[worst]), worst, errors
 
 
-def write_codemap(path, settings, words, figures, parameters, transistors):
+def write_codemap(path, settings, figures, parameters, transistors):
     """One corner's code map on the model, with the transistor cutoff where it was run."""
     with open(path, "w") as table:
-        table.write("range,code,man,exp,fc_hz,q,gm_s,fp_hz,transistor_fc_hz,err_pct\n")
-        for rng, code in settings:
-            man, exp = words[code]
-            fc, q = figures[rng, code]
-            ota = parameters[rng, code]
-            measured = transistors.get((rng, code))
+        table.write("range,code,fraction,man,exp,fc_hz,q,gm_s,fp_hz,transistor_fc_hz,err_pct\n")
+        for setting in settings:
+            rng, code, *rest = setting
+            fraction = rest[0] if rest else 0
+            man, exp = bench.word(code, fraction)
+            fc, q = figures[setting]
+            ota = parameters[setting]
+            measured = transistors.get(setting)
             compared = f"{measured:.6e},{100 * (fc / measured - 1):.4f}" if measured else ","
-            table.write(f"{rng},{code},{man},{exp},{fc:.6e},{q:.5f},{ota.gm:.6e},{ota.fp:.6e},{compared}\n")
+            table.write(f"{rng},{code},{fraction},{man},{exp},{fc:.6e},{q:.5f},{ota.gm:.6e},{ota.fp:.6e},"
+                        f"{compared}\n")
 
 
 def fit_filter(header, netlist, folder, settings, title):
@@ -301,7 +304,8 @@ def fit_filter(header, netlist, folder, settings, title):
     model's (cutoff, Q) by setting.
     """
     folder = Path(folder)
-    control = "".join(block_lines(rng, code, f"block_{rng}_{code}") for rng, code in settings)
+    control = "".join(block_lines(setting[0], setting[1], f"block_{bench.label(setting)}", *setting[2:])
+                      for setting in settings)
     control += buffer_lines("buffer.dat")
     bench.run(block_deck(f"{title}: ota_prog and buffer alone", header, netlist, control), folder, "blocks")
     try:
@@ -309,17 +313,17 @@ def fit_filter(header, netlist, folder, settings, title):
         buffer = fit_buffer(data["frequency"], data["v(bout)"], -data["i(Vbin)"])
     except (MeasurementError, KeyError) as error:
         raise bench.BenchError(f"{folder / 'buffer.dat'}: {error}") from None
-    blocks = {setting: read_block(folder / f"block_{setting[0]}_{setting[1]}") for setting in settings}
+    blocks = {setting: read_block(folder / f"block_{bench.label(setting)}") for setting in settings}
 
-    matched = {setting: bench.nominal_cutoff(*setting) for setting in settings}
+    matched = {setting: bench.nominal_cutoff(*setting[:2]) for setting in settings}
     for _ in range(2):
         try:
             parameters = {setting: fit_ota(*blocks[setting], matched[setting]) for setting in settings}
         except MeasurementError as error:
             raise bench.BenchError(f"ota_prog fit: {error}") from None
-        control = "".join(model_lines(rng, code, parameters[rng, code], buffer, f"model_{rng}_{code}.dat")
-                          for rng, code in settings)
+        control = "".join(model_lines(setting[0], setting[1], parameters[setting], buffer,
+                                      f"model_{bench.label(setting)}.dat") for setting in settings)
         bench.run(model_deck(f"{title}: model filter", header, netlist, control), folder, "model")
-        figures = {setting: response_figures(folder / f"model_{setting[0]}_{setting[1]}.dat") for setting in settings}
+        figures = {setting: response_figures(folder / f"model_{bench.label(setting)}.dat") for setting in settings}
         matched = {setting: figures[setting][0] for setting in settings}
     return parameters, buffer, figures
