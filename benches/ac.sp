@@ -8,7 +8,7 @@
 Vdd vdd 0 {vdd}
 Iref iref 0 5u
 
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
 Vsig src vcm dc 0 ac 1
 Rsrc src vin 10k
 Cload vout 0 5p

@@ -2,7 +2,8 @@
 .option num_threads=1
 Vdd vdd 0 {vdd}
 Iref iref 0 5u
-x_bias iref vbt exp0 exp1 exp2 ibuf vdd 0 bias
+Vpd pd 0 0
+x_bias iref vbt exp0 exp1 exp2 ibuf pd vdd 0 bias
 
 * exponent of the 1 MHz word, 6
 Vexp0 exp0 0 0
@@ -14,7 +15,7 @@ Vcm cm 0 {0.68*vdd}
 Rsrc cm in 100k
 Cin in 0 15p
 
-x_buf in fb out ibuf vdd 0 buffer
+x_buf in fb out ibuf pd vdd 0 buffer
 Cload out 0 5p
 
 * loop break: closed at DC, open and driven at ac

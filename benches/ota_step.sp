@@ -5,14 +5,14 @@
 
 Vdd vdd 0 {vdd}
 Iref iref 0 5u
-x_bias iref vbt exp0 exp1 exp2 ibuf vdd 0 bias
+x_bias iref vbt exp0 exp1 exp2 ibuf pd vdd 0 bias
 Vbuf ibuf 0 0.7
-x_vcm vcm vdd 0 vcm_gen
+x_vcm vcm pd vdd 0 vcm_gen
 
 * 4 mV input step with a 10 ns edge through 1 kohm, output held at 0.68 vdd
 Vstep src vcm pwl(0 0 5u 0 5.01u 4m)
 Rsrc src inp 1k
-x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
+x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd 0 ota_prog
 Vout out 0 {0.68*vdd}
 
 .control

@@ -70,7 +70,7 @@ x_exp1 exp1_q exp1 logic_line
 x_exp0 exp0_q exp0 logic_line
 
 * filter, input referred to the vcm pin
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
 Vtone1 t1 vcm sin(0 25m 200k 0 0 0)
 Vtone2 src t1 sin(0 10m 5meg 0 0 0)
 Rsrc src vin 10k

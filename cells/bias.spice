@@ -1,6 +1,6 @@
 * bias: exponent reference of the tail DAC, shared by the four OTAs, and 5 uA to the buffer, from IREF = 5 uA
 
-.subckt bias iref vbt exp0 exp1 exp2 ibuf vdd vss
+.subckt bias iref vbt exp0 exp1 exp2 ibuf pd vdd vss
 
 * 1 uA units, long for matching and output resistance
 xmr iref  iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
@@ -43,4 +43,8 @@ xna_fix vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xna_sw vbt ge2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=240 m=240
 xse2_n vbt e2b ge2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xse2_off ge2 exp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* power-down: vbt to vss turns off every tail, follower sink and mirror the
+* OTAs hang on it; the reference current is off as well in power-down
+xpd_vbt vbt pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

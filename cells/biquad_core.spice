@@ -1,12 +1,12 @@
 * biquad_core: two-integrator loop of four ota_prog on grounded MIM arrays
 
-.subckt biquad_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd vss
+.subckt biquad_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd vss
 
 * loop
-x_in   vin vcm x vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
-x_int1 vcm y   x vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
-x_int2 x   vcm y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
-x_damp vcm y   y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss ota_prog
+x_in   vin vcm x vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd vss ota_prog
+x_int1 vcm y   x vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd vss ota_prog
+x_int2 x   vcm y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd vss ota_prog
+x_damp vcm y   y vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd vss ota_prog
 
 * integrating capacitors, 20 um units (0.81 pF at tt)
 * Q = sqrt(C2/C1) tracks over process. C1 takes five units more than twice
@@ -17,9 +17,9 @@ xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=39 m=39
 xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=17 m=17
 
 * support blocks
-x_bias iref vbt exp0 exp1 exp2 ibuf vdd vss bias
-x_vcm  vcm vdd vss vcm_gen
-x_buf  y vout vout ibuf vdd vss buffer
+x_bias iref vbt exp0 exp1 exp2 ibuf pd vdd vss bias
+x_vcm  vcm pd vdd vss vcm_gen
+x_buf  y vout vout ibuf pd vdd vss buffer
 
 * estimated wire loads between the blocks, which are not drawn
 * x, y and vbt run mostly inside the drawn OTAs, whose extracted netlist now

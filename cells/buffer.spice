@@ -1,6 +1,6 @@
 * buffer: unity-gain two-stage Miller amplifier into 5 pF
 
-.subckt buffer inp inn out ibias vdd vss
+.subckt buffer inp inn out ibias pd vdd vss
 
 * bias mirror, 5 uA in
 * Long for matching and wide for a low saturation voltage, which the tail and
@@ -42,4 +42,7 @@ xm7 out   pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * Miller compensation, 2 pF with a zero resistor of about 11 kohm
 xrz out1 mid vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcc mid  out sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
+
+* power-down: the bias mirror's gate to vss
+xpdb ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends buffer

@@ -1,9 +1,13 @@
 * vcm_gen: vcm = 17/25 vdd from 25 equal res_high_po units, MIM decoupled
 
-.subckt vcm_gen vcm vdd vss
+.subckt vcm_gen vcm pd vdd vss
+
+* power-down opens the string at the top. The switch's 0.3 kohm or so against
+* 8 units of 23 kohm moves vcm by under 1 mV.
+xsw t0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * upper leg, 8 units
-xrt1 vdd t1  vss sky130_fd_pr__res_high_po w=0.69 l=50
+xrt1 t0  t1  vss sky130_fd_pr__res_high_po w=0.69 l=50
 xrt2 t1  t2  vss sky130_fd_pr__res_high_po w=0.69 l=50
 xrt3 t2  t3  vss sky130_fd_pr__res_high_po w=0.69 l=50
 xrt4 t3  t4  vss sky130_fd_pr__res_high_po w=0.69 l=50

@@ -68,16 +68,16 @@ def block_deck(title, header, netlist, control):
 
 Vdd vdd 0 {{vdd}}
 Iref iref 0 5u
-x_bias iref vbt exp0 exp1 exp2 ibuf vdd 0 bias
+x_bias iref vbt exp0 exp1 exp2 ibuf pd vdd 0 bias
 Vcm vcm 0 {{0.68*vdd}}
 
-x_ota inp inn out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
+x_ota inp inn out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd 0 ota_prog
 Vinp inp vcm dc 0 ac 0
 Vinn inn vcm dc 0 ac 0
 Vout out 0 {{0.68*vdd}} ac 0
 
 Vbin bin vcm dc 0 ac 0
-x_buf bin bout bout ibuf vdd 0 buffer
+x_buf bin bout bout ibuf pd vdd 0 buffer
 Cwire bout 0 30f
 Cload bout 0 5p
 
@@ -234,7 +234,8 @@ def model_deck(title, header, netlist, control):
 .param gm = 1e-4 gout = 0 fp = 1e12 cinp = 0 cinn = 0 cdiff = 0 cout = 0 gain = 1 fz = 1e12 fd = 1e12 fb = 1e12 qb = 0.5 cbuf = 0
 
 Vdd vdd 0 {{vdd}}
-x_vcm vcm vdd 0 vcm_gen
+Vpd pd 0 0
+x_vcm vcm pd vdd 0 vcm_gen
 cw_vcm vcm 0 80f
 x_model vin vout vcm 0 biquad_model gm={{gm}} gout={{gout}} fp={{fp}} cinp={{cinp}} cinn={{cinn}}
 + cdiff={{cdiff}} cout={{cout}} gain={{gain}} fz={{fz}} fd={{fd}} fb={{fb}} qb={{qb}}

@@ -3,7 +3,8 @@
 
 Vdd vdd 0 {vdd}
 Iref iref 0 5u
-x_bias iref vbt exp0 exp1 exp2 ibuf vdd 0 bias
+Vpd pd 0 0
+x_bias iref vbt exp0 exp1 exp2 ibuf pd vdd 0 bias
 Vexp0 exp0 0 {vdd}
 Vexp1 exp1 0 0
 Vexp2 exp2 0 {vdd}
@@ -11,7 +12,7 @@ Vexp2 exp2 0 {vdd}
 * OTA bias outputs loaded as in the filter
 
 Vin in 0 dc {0.68*vdd}
-x_buf in out out ibuf vdd 0 buffer
+x_buf in out out ibuf pd vdd 0 buffer
 Cload out 0 5p
 
 * An ac current into the internal node d1 reads its impedance. A poorly damped

@@ -12,13 +12,13 @@ Vaux vaux 0 {vdd}
 
 * exponent reference and common mode from their own supply, so i(Vdd) is the OTA alone
 Iref iref 0 5u
-x_bias iref vbt exp0 exp1 exp2 ibuf vaux 0 bias
+x_bias iref vbt exp0 exp1 exp2 ibuf pd vaux 0 bias
 Vbuf ibuf 0 0.7
-x_vcm vcm vaux 0 vcm_gen
+x_vcm vcm pd vaux 0 vcm_gen
 
 * inputs at vcm, output held at 0.68 vdd
 Vin inp vcm dc 0 ac 1
-x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
+x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd 0 ota_prog
 Vout out 0 {0.68*vdd}
 
 .control

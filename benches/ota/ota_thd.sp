@@ -21,16 +21,17 @@ Vexp1 exp1 0 {vdd*(floor(expo/2)-2*floor(expo/4))}
 Vexp2 exp2 0 {vdd*(floor(expo/4)-2*floor(expo/8))}
 
 Iref iref 0 5u
-x_bias iref vbt exp0 exp1 exp2 ibuf vaux 0 bias
+Vpd pd 0 0
+x_bias iref vbt exp0 exp1 exp2 ibuf pd vaux 0 bias
 Vbuf ibuf 0 0.7
-x_vcm vcm vaux 0 vcm_gen
+x_vcm vcm pd vaux 0 vcm_gen
 
 * drive through 10 kohm onto a filter-like node of 15 pF, inn on vcm
 * The generator is ground-referenced because the node capacitor returns to ground, not to vcm.
 Vsig src 0 dc {0.68*vdd} sin({0.68*vdd} {amp} {freq})
 Rsrc src inp 10k
 Cnode inp 0 15p
-x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
+x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd 0 ota_prog
 
 * output held at 0.68 vdd, the current is the signal
 Vout out 0 {0.68*vdd}

@@ -16,7 +16,7 @@ xdiode vbt vbt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * inputs and output at vcm = 0.68 vdd
 Vcm vcm 0 {0.68*vdd}
 Vin inp vcm dc 0 ac 1
-x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
+x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd 0 ota_prog
 Vout out 0 {0.68*vdd}
 
 .control
