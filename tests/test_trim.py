@@ -1,11 +1,15 @@
 import hashlib
+import itertools
 import json
 import math
 
 import pytest
 
+from thule_biquad.bench import law
+from thule_biquad.law import scaled_word, word_value
 from thule_biquad.trim import (RangeTable, TableError, TrimError, compare_tables, load_table, main, table_at,
-                               nearest_code, netlist_digest, range_from_cutoffs, trim_code, write_table)
+                               nearest_code, nearest_setting, netlist_digest, predicted_cutoff,
+                               predicted_cutoffs, range_from_cutoffs, trim_code, trim_setting, write_table)
 
 STEP = 1.052
 DIGEST = hashlib.sha256(b"netlists").hexdigest()
@@ -362,3 +366,197 @@ def test_tables_must_share_reference_and_netlists():
     tables[-40]["low"] = ideal(54, step=1.06, digest=hashlib.sha256(b"other").hexdigest())
     with pytest.raises(TableError, match="low"):
         table_at(tables, 27)
+
+
+# trim with a fraction
+
+ALPHA = 0.8
+FRACTIONS = range(-16, 16)
+
+
+def law_words(first=168, step=STEP):
+    words = []
+    for code in range(64):
+        value = first * step ** code
+        exp = max(0, math.floor(math.log2(value / 128)))
+        man = round(value / 2 ** exp)
+        words.append((128, exp + 1) if man == 256 else (man, exp))
+    return words
+
+
+def spaced_words():
+    """3 % steps, but 14 % around codes 20, 30 and 63, whose fractions then reach no other code."""
+    special = {20: 255, 30: 241, 63: 241}
+    words = [(255, 0)]
+    for code in range(1, 64):
+        gap = 1.14 if code in special or code - 1 in special else 1.03
+        least = word_value(*words[-1]) * gap
+        if code in special:
+            man = special[code]
+            exp = max(0, math.ceil(math.log2(least / man)))
+        else:
+            exp = max(0, math.floor(math.log2(least / 128)))
+            man = math.ceil(least / 2 ** exp)
+            if man > 255:
+                man, exp = 128, exp + 1
+        words.append((man, exp))
+    return words
+
+
+def value(words, code, fraction):
+    man, exp, _ = scaled_word(*words[code], fraction)
+    return word_value(man, exp)
+
+
+def alone(words, code, fraction):
+    return [(c, f) for c in range(64) for f in FRACTIONS
+            if value(words, c, f) == value(words, code, fraction)] == [(code, fraction)]
+
+
+def power_table(words, alpha=ALPHA):
+    cutoffs = [(word_value(*word) / word_value(*words[9])) ** alpha for word in words]
+    return {"low": ideal(54), "high": range_from_cutoffs(cutoffs, 9, "tt", DIGEST)}
+
+
+def power_cutoff(words, code, fraction, alpha=ALPHA):
+    return 100e3 * (value(words, code, fraction) / word_value(*words[9])) ** alpha
+
+
+def test_predicted_cutoff_on_a_power_law():
+    for words in (law_words(), spaced_words()):
+        ratios = power_table(words)
+        for code, fraction in itertools.product((0, 9, 30, 63), (-16, -5, 0, 5, 15)):
+            assert predicted_cutoff(ratios, words, "high", 9, 100e3, code, fraction) == pytest.approx(
+                power_cutoff(words, code, fraction), rel=1e-12)
+
+
+@pytest.mark.parametrize("code, fraction", [(30, 5), (30, -6), (20, -9), (30, 15), (30, -16), (20, -16)])
+def test_trim_finds_the_fraction(code, fraction):
+    words = spaced_words()
+    assert alone(words, code, fraction)
+    target = power_cutoff(words, code, fraction)
+    assert trim_setting(power_table(words), words, "high", 9, 100e3, target, digest=DIGEST) == (code, fraction)
+    assert trim_setting(power_table(words), words, "high", 9, 100e3, target * 1.0005) == (code, fraction)
+
+
+def test_fraction_zero_agrees_with_trim_code():
+    for words, ratios in ((spaced_words(), power_table(spaced_words())), (law(), table())):
+        cutoffs = predicted_cutoffs(ratios, "high", 9, 100e3)
+        for code in range(64):
+            assert predicted_cutoff(ratios, words, "high", 9, 100e3, code, 0) == cutoffs[code]
+        for code in (0, 9, 31, 63):
+            assert trim_code(ratios, "high", 9, 100e3, cutoffs[code]) == code
+            assert trim_setting(ratios, words, "high", 9, 100e3, cutoffs[code]) == (code, 0)
+
+
+def slopes_table(words):
+    """Cutoff against word value with a slope of 0.5 + k / 100 between codes k and k + 1."""
+    cutoffs = [1.0]
+    for code in range(1, 64):
+        slope = 0.5 + (code - 1) / 100
+        cutoffs.append(cutoffs[-1] * (word_value(*words[code]) / word_value(*words[code - 1])) ** slope)
+    return {"low": ideal(54), "high": range_from_cutoffs(cutoffs, 9, "tt", DIGEST)}
+
+
+@pytest.mark.parametrize("code, fraction, pair", [(30, 8, 30), (30, -8, 29), (0, -16, 0), (0, 15, 0),
+                                                  (63, 15, 62), (63, -16, 62)])
+def test_fraction_follows_the_pair_on_its_side(code, fraction, pair):
+    words = spaced_words()
+    ratios = slopes_table(words)
+    cutoffs = predicted_cutoffs(ratios, "high", 9, 100e3)
+    expected = cutoffs[code] * (value(words, code, fraction) / word_value(*words[code])) ** (0.5 + pair / 100)
+    assert predicted_cutoff(ratios, words, "high", 9, 100e3, code, fraction) == pytest.approx(expected, rel=1e-12)
+
+
+def test_range_ends():
+    words = spaced_words()
+    ratios = slopes_table(words)
+    for code, fraction in ((0, -10), (63, 12)):
+        assert alone(words, code, fraction)
+        target = predicted_cutoff(ratios, words, "high", 9, 100e3, code, fraction)
+        assert trim_setting(ratios, words, "high", 9, 100e3, target) == (code, fraction)
+    assert trim_setting(ratios, words, "high", 9, 100e3, 1.0) == (0, -16)
+    assert trim_setting(ratios, words, "high", 9, 100e3, 1e12) == (63, 15)
+
+
+def test_equal_words_tie_to_the_smaller_fraction_then_the_lower_code():
+    words = law_words()
+    ratios = power_table(words)
+    assert value(words, 30, 6) == value(words, 30, 7) == value(words, 31, -6)
+    assert trim_setting(ratios, words, "high", 9, 100e3, power_cutoff(words, 31, -6)) == (30, 6)
+    assert value(words, 29, 3) == value(words, 30, -10) == value(words, 30, -9)
+    assert trim_setting(ratios, words, "high", 9, 100e3, power_cutoff(words, 30, -9)) == (29, 3)
+
+    # scaled words of codes 21 and 22 meet at 512 from four settings
+    words[21], words[22] = (248, 1), (132, 2)
+    ratios = power_table(words)
+    tied = [(c, f) for c in range(64) for f in FRACTIONS if value(words, c, f) == 512]
+    assert tied[:4] == [(21, 8), (21, 9), (22, -8), (22, -7)]
+    assert trim_setting(ratios, words, "high", 9, 100e3, power_cutoff(words, 21, 8)) == (22, -7)
+
+
+@pytest.mark.parametrize("candidates, expected", [
+    ([(31, -3, 1e5), (30, 5, 1e5), (29, 0, 1.01e5)], (31, -3)),
+    ([(30, 4, 1e5 * (1 + 1e-14)), (31, -4, 1e5), (32, -4, 1e5)], (30, 4)),
+    ([(30, -4, 1e5), (30, 4, 1e5), (29, 9, 0.99e5)], (30, -4)),
+    ([(30, 0, 1.001e5), (30, 5, 1e5), (31, -5, 1e5)], (30, 5)),
+])
+def test_nearest_setting_in_every_order(candidates, expected):
+    for order in itertools.permutations(candidates):
+        assert nearest_setting(order, 1e5) == expected
+
+
+def test_nearest_setting_needs_candidates():
+    with pytest.raises(TrimError, match="no candidate"):
+        nearest_setting([], 1e5)
+
+
+def garbled_words(change):
+    words = law_words()
+    change(words)
+    return words
+
+
+@pytest.mark.parametrize("words, message", [
+    (law_words()[:63], "expected 64"),
+    (None, "expected 64"),
+    (garbled_words(lambda w: w.__setitem__(5, (172.0, 0))), "man must be an integer"),
+    (garbled_words(lambda w: w.__setitem__(5, ("172", 0))), "man must be an integer"),
+    (garbled_words(lambda w: w.__setitem__(5, (256, 0))), "man must be an integer"),
+    (garbled_words(lambda w: w.__setitem__(0, (0, 0))), "man must be an integer"),
+    (garbled_words(lambda w: w.__setitem__(63, (128, 8))), "exp must be an integer"),
+    (garbled_words(lambda w: w.__setitem__(5, (172, 0, 1e-5))), r"expected \(man, exp\)"),
+    (garbled_words(lambda w: w.__setitem__(40, w[39])), "do not rise"),
+    (garbled_words(lambda w: w.__setitem__(1, (84, 1))), "do not rise"),
+])
+def test_trim_setting_garbled_words(words, message):
+    with pytest.raises(TrimError, match=message):
+        trim_setting(table(), words, "high", 9, 100e3, 1e6)
+
+
+@pytest.mark.parametrize("arguments, error, message", [
+    (("high", 10, 100e3, 1e6), TrimError, "reference is code 9"),
+    (("low", 9, 100e3, 1e6), TrimError, "reference is code 54"),
+    (("high", 9, 100e3, float("nan")), TrimError, "target_fc"),
+    (("high", 9, 100e3, float("inf")), TrimError, "target_fc"),
+    (("high", 9, 100e3, -1e6), TrimError, "target_fc"),
+    (("high", 9, float("nan"), 1e6), TrimError, "measured_fc"),
+    (("middle", 9, 100e3, 1e6), TrimError, "range"),
+])
+def test_trim_setting_bad_arguments(arguments, error, message):
+    with pytest.raises(error, match=message):
+        trim_setting(table(), law_words(), *arguments)
+
+
+def test_trim_setting_stale_digest():
+    stale = hashlib.sha256(b"older netlists").hexdigest()
+    with pytest.raises(TableError, match="stale"):
+        trim_setting(table(), law_words(), "high", 9, 100e3, 1e6, digest=stale)
+
+
+@pytest.mark.parametrize("code, fraction, message", [(64, 0, "outside"), (-1, 0, "outside"), (30, 16, "fraction"),
+                                                     (30, -17, "fraction"), (30, 1.0, "fraction"),
+                                                     (30, True, "fraction")])
+def test_predicted_cutoff_bad_setting(code, fraction, message):
+    with pytest.raises(TrimError, match=message):
+        predicted_cutoff(table(), law_words(), "high", 9, 100e3, code, fraction)

@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from thule_biquad.law import FRACTION_MAX, FRACTION_MIN, scaled_word, word_value
+
 CODES = 64
 RANGES = ("low", "high")
 TIE_TOLERANCE = 1e-12
@@ -270,14 +272,7 @@ def predicted_cutoffs(table, rng, measured_code, measured_fc):
     return [measured_fc * ratio / ratios[measured_code] for ratio in ratios]
 
 
-def trim_code(table, rng, measured_code, measured_fc, target_fc, digest=None):
-    """Fine code whose predicted cutoff is nearest target_fc, written with zero trim offset.
-
-    The cutoff must have been measured at the table's reference code for that
-    range. When digest is given it must match the table's, which catches a table
-    made from other netlists. Run it once for each target: one offset found at
-    100 kHz and reused at another setting rounds twice.
-    """
+def _checked_range(table, rng, measured_code, measured_fc, digest):
     if rng not in RANGES:
         raise TrimError(f"range {rng!r} is not one of {', '.join(RANGES)}")
     if not isinstance(table, dict) or rng not in table or not isinstance(table[rng], RangeTable):
@@ -290,11 +285,119 @@ def trim_code(table, rng, measured_code, measured_fc, target_fc, digest=None):
     if digest is not None and digest != entry.digest:
         raise TableError(f"{rng} ratio table is stale: its digest {entry.digest[:12]}... "
                          f"does not match the netlists' {str(digest)[:12]}...")
-    measured_fc = _frequency(measured_fc, "measured_fc")
+    return measured_code, _frequency(measured_fc, "measured_fc")
+
+
+def trim_code(table, rng, measured_code, measured_fc, target_fc, digest=None):
+    """Fine code whose predicted cutoff is nearest target_fc, written with zero trim offset.
+
+    The cutoff must have been measured at the table's reference code for that
+    range. When digest is given it must match the table's, which catches a table
+    made from other netlists. Run it once for each target: one offset found at
+    100 kHz and reused at another setting rounds twice.
+    """
+    measured_code, measured_fc = _checked_range(table, rng, measured_code, measured_fc, digest)
     target_fc = _frequency(target_fc, "target_fc")
 
     predicted = predicted_cutoffs(table, rng, measured_code, measured_fc)
     return nearest_code(enumerate(predicted), target_fc)
+
+
+# Trim with a fraction
+
+def _words(words):
+    if not isinstance(words, (list, tuple)) or len(words) != CODES:
+        count = len(words) if isinstance(words, (list, tuple)) else type(words).__name__
+        raise TrimError(f"law words: expected {CODES} (man, exp) pairs, got {count}")
+    checked = []
+    for code, word in enumerate(words):
+        if not isinstance(word, (list, tuple)) or len(word) != 2:
+            raise TrimError(f"law word {code}: expected (man, exp), got {word!r}")
+        for value, name, low, high in ((word[0], "man", 1, 255), (word[1], "exp", 0, 7)):
+            if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+                raise TrimError(f"law word {code}: {name} must be an integer from {low} to {high}, got {value!r}")
+        checked.append((word[0], word[1]))
+    for code in range(1, CODES):
+        if word_value(*checked[code]) <= word_value(*checked[code - 1]):
+            raise TrimError(f"law words {code - 1} and {code} ({checked[code - 1]} and {checked[code]}) "
+                            f"do not rise in value")
+    return checked
+
+
+def _fraction(value):
+    if isinstance(value, bool) or not isinstance(value, int) or not FRACTION_MIN <= value <= FRACTION_MAX:
+        raise TrimError(f"fraction must be an integer from {FRACTION_MIN} to {FRACTION_MAX}, got {value!r}")
+    return value
+
+
+def _scaled_value(word, fraction):
+    man, exp, _ = scaled_word(*word, fraction)
+    return word_value(man, exp)
+
+
+def _setting_cutoff(cutoffs, words, code, fraction):
+    if fraction == 0:
+        return cutoffs[code]
+    if fraction > 0:
+        lower = min(code, CODES - 2)
+    else:
+        lower = max(code - 1, 0)
+    upper = lower + 1
+    slope = (math.log(cutoffs[upper] / cutoffs[lower])
+             / math.log(word_value(*words[upper]) / word_value(*words[lower])))
+    step = math.log(_scaled_value(words[code], fraction) / word_value(*words[code]))
+    return cutoffs[code] * math.exp(step * slope)
+
+
+def predicted_cutoff(table, words, rng, measured_code, measured_fc, code, fraction):
+    """Cutoff predicted at a fine code and trim fraction from one measurement at measured_code.
+
+    The fraction scales the code's DAC word, and its effect on the cutoff is read
+    on a log scale from the table between the code and its neighbour on the
+    fraction's side (code and code + 1 for a positive fraction, code - 1 and code
+    for a negative one). Codes 0 and 63 use the pair inside the range. The rounding
+    and clipping of the scaled word are those of biquad_ctrl.
+    """
+    measured_code, measured_fc = _checked_range(table, rng, measured_code, measured_fc, None)
+    words = _words(words)
+    code = _code(code, "code", TrimError)
+    fraction = _fraction(fraction)
+    cutoffs = predicted_cutoffs(table, rng, measured_code, measured_fc)
+    return _setting_cutoff(cutoffs, words, code, fraction)
+
+
+def nearest_setting(candidates, target_fc):
+    """The (code, fraction) whose cutoff is nearest target_fc in log distance.
+
+    candidates holds (code, fraction, cutoff) in any order. Every candidate within
+    TIE_TOLERANCE of the nearest is a tie, which goes to the smaller |fraction|,
+    then the lower code, then the lower fraction.
+    """
+    distances = [(abs(math.log(fc / target_fc)), code, fraction) for code, fraction, fc in candidates]
+    if not distances:
+        raise TrimError("no candidate settings")
+    nearest = min(distance for distance, _, _ in distances)
+    tied = [(abs(fraction), code, fraction) for distance, code, fraction in distances
+            if distance <= nearest + TIE_TOLERANCE]
+    _, code, fraction = min(tied)
+    return code, fraction
+
+
+def trim_setting(table, words, rng, measured_code, measured_fc, target_fc, digest=None):
+    """Fine code and trim fraction whose predicted cutoff is nearest target_fc.
+
+    words are the law's (man, exp) by code. The checks on the table and the
+    measurement are those of trim_code. All 64 codes with all 32 fractions are
+    searched, so a target beyond either end gets the end code and end fraction.
+    """
+    measured_code, measured_fc = _checked_range(table, rng, measured_code, measured_fc, digest)
+    target_fc = _frequency(target_fc, "target_fc")
+    words = _words(words)
+
+    cutoffs = predicted_cutoffs(table, rng, measured_code, measured_fc)
+    candidates = [(code, fraction, _setting_cutoff(cutoffs, words, code, fraction))
+                  for code in range(CODES) for fraction in range(FRACTION_MIN, FRACTION_MAX + 1)]
+    return nearest_setting(candidates, target_fc)
 
 
 # Command line
