@@ -244,14 +244,16 @@ set DNW_Y1 [expr {$Y - 0.5 + 1.53}]
 trunk_use vdd [expr {$DNW_Y0 - 0.03}]
 set Y [expr {$DNW_Y1 + 1.3}]
 
-# range inverter and switches, n side (4/0.15 switches)
-row nfet 0.5 0.15 [list $DN {rng rngb vss} $DN]
+# range and power-down inverters, mirror 3's power-down sink, then the range
+# switches' n side (4/0.15)
+row nfet 0.5 0.15 [list $DN {rng rngb vss} {pd pdb vss} {pd a3 vss} $DN]
 row nfet 4 0.15 [list $DN {rngb pg1 gx1} {rngb pg2 gx2} $DN] 1.2
 
-# p rows share one n-well up to the top: range inverter and range-off
-# pull-ups (1/0.15), the range switches' p side (8/0.15 as two 4/0.15 units),
-# then the mirrors
-row pfet 1 0.15 [list $DP {rng rngb vdd} {rngb gx1 vdd} {rngb gx2 vdd} $DP]
+# p rows share one n-well up to the top: range and power-down inverters,
+# range-off and power-down pull-ups (1/0.15), the range switches' p side
+# (8/0.15 as two 4/0.15 units), then the mirrors
+row pfet 1 0.15 [list $DP {rng rngb vdd} {rngb gx1 vdd} {rngb gx2 vdd} \
+    {pd pdb vdd} {pdb pg1 vdd} {pdb pg2 vdd} $DP]
 row pfet 4 0.15 [list $DP {rng pg1 gx1} {rng pg2 gx2} {rng pg1 gx1} {rng pg2 gx2} $DP]
 
 # PMOS mirrors, 4/2 units: 10 input, 90 range and 10 output units each, in
@@ -355,7 +357,7 @@ foreach n $NETS {
 }
 
 # ports on the trunks, labelled in the schematic's order
-set PORTS {inp inn out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd vss}
+set PORTS {inp inn out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd vss}
 set i 1
 foreach n $PORTS {
     set x $TRUNK_X($n)
