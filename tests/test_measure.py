@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from thule_biquad import measure
 from thule_biquad.measure import (MeasurementError, cutoff, dr_db, fit_q, harmonic_levels_dbc, integrated_noise,
                                   read_wrdata, steps, swing_for_thd, thd)
 
@@ -380,3 +381,50 @@ def test_dynamic_range():
         dr_db(0.2, -1e-4)
     with pytest.raises(MeasurementError):
         dr_db("0.2", 1e-4)
+
+
+# settling
+
+def _exponential(tau=2e-6, start=10e-6, final=1.2, initial=0.3, stop=100e-6, points=20001):
+    time = np.linspace(0, stop, points)
+    values = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, values
+
+
+@pytest.mark.parametrize("initial", [0.3, 2.0])
+def test_settling_of_an_exponential(initial):
+    time, values = _exponential(initial=initial)
+    expected = 2e-6 * math.log(abs(initial - 1.2) / (0.01 * 1.2))
+    assert measure.settling_time(time, values, 10e-6, 0.01, 10e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_counts_from_start():
+    time, values = _exponential()
+    late = measure.settling_time(time, values, 5e-6, 0.01, 10e-6)
+    assert late == pytest.approx(measure.settling_time(time, values, 10e-6, 0.01, 10e-6) + 5e-6, rel=0.01)
+
+
+def test_settling_takes_the_last_excursion():
+    time, values = _exponential()
+    values = values.copy()
+    values[(time > 40e-6) & (time < 41e-6)] += 0.1
+    assert measure.settling_time(time, values, 10e-6, 0.01, 10e-6) == pytest.approx(31e-6, abs=0.01e-6)
+
+
+def test_settled_signal_takes_no_time():
+    time = np.linspace(0, 1e-4, 101)
+    assert measure.settling_time(time, np.full(101, 1.2), 1e-5, 0.01, 1e-5) == 0
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((np.linspace(0, 1e-4, 11), np.linspace(0, 1, 11), 1e-5, 0.01, 1e-5), "last sample"),
+    ((np.linspace(0, 1e-4, 11), np.zeros(11), 1e-5, 0.01, 1e-5), "zero"),
+    ((np.linspace(0, 1e-4, 11), np.ones(10), 1e-5, 0.01, 1e-5), "points"),
+    ((np.linspace(1e-4, 0, 11), np.ones(11), 1e-5, 0.01, 1e-5), "rise"),
+    ((np.linspace(0, 1e-4, 11), np.ones(11), 2e-4, 0.01, 1e-5), "start"),
+    ((np.linspace(0, 1e-4, 11), np.ones(11), 1e-5, -0.01, 1e-5), "positive"),
+    ((np.linspace(0, 1e-4, 11), np.full(11, np.nan), 1e-5, 0.01, 1e-5), "NaN"),
+])
+def test_settling_garbled(arguments, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        measure.settling_time(*arguments)

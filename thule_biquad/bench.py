@@ -146,7 +146,7 @@ def filter_deck(title, header, netlist, control):
 Vdd vdd 0 {{vdd}}
 Iref iref 0 5u
 
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
 Vsig src vcm dc 0 ac 1 sin(0 {{amp}} {{ftone}} 0 0 0)
 Rsrc src vin 10k
 Cload vout 0 5p
@@ -362,9 +362,9 @@ def ota_deck(title, header, netlist, control):
 
 Vdd vdd 0 {{vdd}}
 Iref iref 0 5u
-x_bias iref vbt exp0 exp1 exp2 ibuf vdd 0 bias
-x_vcm vcm vdd 0 vcm_gen
-x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 vdd 0 ota_prog
+x_bias iref vbt exp0 exp1 exp2 ibuf pd vdd 0 bias
+x_vcm vcm pd vdd 0 vcm_gen
+x_ota inp vcm out vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd 0 ota_prog
 Vin inp vcm dc 0 ac 1
 Vout out 0 {{0.68*vdd}}
 Vunused ibuf 0 0.7

@@ -404,3 +404,41 @@ def dr_db(swing_vpp, noise_vrms):
     swing_vpp = _positive(swing_vpp, "swing_vpp")
     noise_vrms = _positive(noise_vrms, "noise_vrms")
     return 20 * math.log10(swing_vpp / (2 * math.sqrt(2)) / noise_vrms)
+
+
+# Settling
+
+def settling_time(time, values, start, tolerance, final_window):
+    """Time from start until values stay within tolerance (a fraction) of their final level.
+
+    The final level is the mean over the last final_window seconds. The instant
+    is interpolated between the last sample outside the band and the next one.
+    A signal still outside the band at its last sample has not settled.
+    """
+    time = _vector(time, "time")
+    values = _vector(values, "values")
+    if time.size != values.size:
+        raise MeasurementError(f"time has {time.size} points, values has {values.size}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly from point to point")
+    start = _finite(start, "start")
+    tolerance = _positive(tolerance, "tolerance")
+    final_window = _positive(final_window, "final_window")
+    if not time[0] <= start < time[-1] - final_window:
+        raise MeasurementError(f"start {start:g} s leaves no settling and final window within "
+                               f"{time[0]:g} to {time[-1]:g} s")
+
+    final = float(np.mean(values[time >= time[-1] - final_window]))
+    band = tolerance * abs(final)
+    if band == 0:
+        raise MeasurementError("the final level is zero, so a relative band has no width")
+    outside = np.abs(values - final) > band
+    after = np.flatnonzero((time >= start) & outside)
+    if after.size == 0:
+        return 0.0
+    last = after[-1]
+    if last == time.size - 1:
+        raise MeasurementError("the signal is outside its band at the last sample")
+    error0, error1 = abs(values[last] - final), abs(values[last + 1] - final)
+    crossing = time[last] + (time[last + 1] - time[last]) * (error0 - band) / (error0 - error1)
+    return float(max(crossing, start) - start)
