@@ -3,31 +3,32 @@
 // Reset test of biquad_ctrl: counts output bits that are X or Z after each reset.
 module biquad_ctrl_reset_tb;
 
-  logic       clk;
-  logic       rst_n;
-  logic       we;
-  logic [1:0] addr;
-  logic [6:0] wdata;
-  logic       rng;
-  logic [7:0] man;
-  logic [2:0] exp;
-  logic       sat;
+  logic        clk;
+  logic        rst_n;
+  logic        we;
+  logic [1:0]  addr;
+  logic [11:0] wdata;
+  logic        rng;
+  logic [7:0]  man;
+  logic [2:0]  exp;
+  logic        sat;
+  logic        pd;
 
-  biquad_ctrl dut (.clk, .rst_n, .we, .addr, .wdata, .rng, .man, .exp, .sat);
+  biquad_ctrl dut (.clk, .rst_n, .we, .addr, .wdata, .rng, .man, .exp, .sat, .pd);
 
   int unknown = 0;
   int samples = 0;
 
   task automatic count(input string what);
-    logic [12:0] outputs;
+    logic [13:0] outputs;
     int bits;
-    outputs = {rng, man, exp, sat};
+    outputs = {rng, man, exp, sat, pd};
     bits = 0;
     foreach (outputs[index])
       if (outputs[index] === 1'bx || outputs[index] === 1'bz) bits++;
     samples++;
     unknown += bits;
-    if (bits != 0) $display("unknown outputs %s at %0t: rng %b man %b exp %b sat %b", what, $time, rng, man, exp, sat);
+    if (bits != 0) $display("unknown outputs %s at %0t: rng %b man %b exp %b sat %b pd %b", what, $time, rng, man, exp, sat, pd);
   endtask
 
   task automatic pulse();
@@ -50,26 +51,29 @@ module biquad_ctrl_reset_tb;
     // released, idle
     we = 1'b0;
     addr = 2'd0;
-    wdata = 7'd0;
+    wdata = 12'd0;
     #20 rst_n = 1'b1;
     #10 count("after release, before any clock edge");
     repeat (3) pulse();
     count("after release, clocked");
 
-    // reset in mid-operation, clock high
+    // reset in mid-operation, powered down, clock high
     we = 1'b1;
     addr = 2'd0;
-    wdata = {1'b1, 6'd63};
+    wdata = {5'd0, 1'b1, 6'd63};
+    pulse();
+    addr = 2'd3;
+    wdata = 12'd1;
     pulse();
     addr = 2'd2;
-    wdata = 7'd5;
+    wdata = {5'd15, 7'd5};
     #40 clk = 1'b1;
     #20 rst_n = 1'b0;
     #5 count("mid-operation reset, clock high");
     #25 clk = 1'b0;
     we = 1'bx;
     addr = 2'bx;
-    wdata = 7'bx;
+    wdata = 12'bx;
     repeat (2) pulse();
     count("mid-operation reset, clocked with unknown inputs");
 

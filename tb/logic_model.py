@@ -8,13 +8,14 @@ from typing import NamedTuple
 import numpy as np
 
 from thule_biquad import bench, model
+from thule_biquad.law import FRACTION_MAX, FRACTION_MIN, scaled_word
 from thule_biquad.measure import MeasurementError, read_wrdata
 
 VDD = 1.8
 ADDR_SETTING = 0
 ADDR_TRIM_LOW = 1
 ADDR_TRIM_HIGH = 2
-ADDR_UNUSED = 3
+ADDR_POWER = 3
 RESET_FINE = 32
 HIGH = 64
 
@@ -27,17 +28,19 @@ EDGE = 1e-9
 RESET_RELEASE = 300e-9
 SETTLE = 300e-9
 
-INPUTS = ("clk", "rst_n", "we", "a1", "a0", "w6", "w5", "w4", "w3", "w2", "w1", "w0")
-OUTPUTS = ("rng", "man7", "man6", "man5", "man4", "man3", "man2", "man1", "man0", "exp2", "exp1", "exp0", "sat")
+DATA_BITS = 12
+INPUTS = ("clk", "rst_n", "we", "a1", "a0") + tuple(f"w{bit}" for bit in reversed(range(DATA_BITS)))
+OUTPUTS = ("rng", "man7", "man6", "man5", "man4", "man3", "man2", "man1", "man0", "exp2", "exp1", "exp0", "sat", "pd")
 
 # ngspice lowercases the deck, sim_args included, so the compiled logic sits in the
 # run folder under a lowercase name and is named relative to it
 VVP = "biquad_ctrl.vvp"
 COSIM_ERRORS = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 
-# A wrong word moves the cutoff by at least one code step (3.87 % at its smallest),
-# so the model at the logic's word must sit within a quarter of that of the model at
-# the expected word. A named setting must be within half a nominal step of its target.
+# The word check sees every wrong bit. The model at the logic's word must sit within
+# a quarter of the smallest code step (3.87 %) of the model at the expected word, so
+# a wrong code shows in the cutoff too, while a fraction a few units off shows only in
+# the word. A named setting must be within half a nominal step of its target.
 MATCH_TOLERANCE = 0.01
 TARGET_TOLERANCE = (bench.STEP - 1) / 2
 
@@ -51,7 +54,13 @@ class Phase(NamedTuple):
 class Setting(NamedTuple):
     rng: str
     code: int
+    fraction: int
     sat: bool
+    pd: bool = False
+
+    @property
+    def key(self):
+        return self.rng, self.code, self.fraction
 
 
 class Word(NamedTuple):
@@ -59,10 +68,11 @@ class Word(NamedTuple):
     man: int
     exp: int
     sat: int
+    pd: int
 
 
-def trim_word(offset):
-    return offset & 0x7F
+def trim_word(offset, fraction=0):
+    return (fraction & 0x1F) << 7 | offset & 0x7F
 
 
 PHASES = (
@@ -75,30 +85,46 @@ PHASES = (
     Phase("high trim +20, saturated", ((ADDR_TRIM_HIGH, trim_word(20)),)),
     Phase(f"low {bench.LOW_10K_CODE} with trim -20, saturated", ((ADDR_TRIM_LOW, trim_word(-20)), (ADDR_SETTING, bench.LOW_10K_CODE))),
     Phase("high 63 with trim -64, saturated", ((ADDR_TRIM_HIGH, trim_word(-64)), (ADDR_SETTING, HIGH + 63))),
-    Phase("write to the unused address", ((ADDR_UNUSED, 0x55),)),
+    Phase("reserved power bits", ((ADDR_POWER, 0xFFE),)),
     Phase("high trim cleared", ((ADDR_TRIM_HIGH, 0),)),
+    Phase("1 MHz setting with fraction -16",
+          ((ADDR_TRIM_HIGH, trim_word(0, -16)), (ADDR_SETTING, HIGH + bench.HIGH_1M_CODE))),
+    Phase("1 MHz setting with fraction +15", ((ADDR_TRIM_HIGH, trim_word(0, 15)),)),
+    Phase("10 kHz setting with fraction -16", ((ADDR_TRIM_LOW, trim_word(0, -16)), (ADDR_SETTING, bench.LOW_10K_CODE))),
+    Phase("power-down", ((ADDR_POWER, 1),)),
+    Phase("high 54 written in power-down", ((ADDR_SETTING, HIGH + 54),)),
+    Phase("power-up", ((ADDR_POWER, 0),)),
 )
 
 
 # reference of the register file
 
 def signed7(value):
+    value &= 0x7F
     return value - 128 if value & 0x40 else value
 
 
+def signed5(value):
+    value &= 0x1F
+    return value - 32 if value & 0x10 else value
+
+
 def expected_settings(phases):
-    """Range, clipped code and saturation after each phase's writes."""
-    rng, fine, trims = 0, RESET_FINE, [0, 0]
+    """Range, clipped code, fraction, code saturation and power-down after each phase's writes."""
+    rng, fine, trims, fractions, pd = 0, RESET_FINE, [0, 0], [0, 0], False
     settings = []
     for phase in phases:
         for address, data in phase.writes:
             if address == ADDR_SETTING:
-                rng, fine = data >> 6, data & 0x3F
+                rng, fine = data >> 6 & 1, data & 0x3F
             elif address in (ADDR_TRIM_LOW, ADDR_TRIM_HIGH):
                 trims[address - ADDR_TRIM_LOW] = signed7(data)
+                fractions[address - ADDR_TRIM_LOW] = signed5(data >> 7)
+            else:
+                pd = bool(data & 1)
         total = fine + trims[rng]
         code = min(max(total, 0), 63)
-        settings.append(Setting("high" if rng else "low", code, code != total))
+        settings.append(Setting("high" if rng else "low", code, fractions[rng], code != total, pd))
     return settings
 
 
@@ -106,7 +132,7 @@ def expected_settings(phases):
 
 def bus(time, we, address, data):
     lines = {"we": we, "a1": address >> 1 & 1, "a0": address & 1}
-    lines.update({f"w{bit}": data >> bit & 1 for bit in range(7)})
+    lines.update({f"w{bit}": data >> bit & 1 for bit in range(DATA_BITS)})
     return [(time, name, level) for name, level in lines.items()]
 
 
@@ -127,7 +153,7 @@ def schedule(phases):
 
         # one edge with we low and the bus inverted, which must change nothing
         address, data = phase.writes[-1] if phase.writes else (0, 0)
-        changes += bus(time, 0, 3 - address, 0x7F - data)
+        changes += bus(time, 0, 3 - address, (1 << DATA_BITS) - 1 - data)
         changes += [(time + CLOCK_RISE, "clk", 1), (time + CLOCK_FALL, "clk", 0)]
         time += PERIOD + SETTLE
         reads.append(time)
@@ -200,7 +226,7 @@ def read_words(path, reads, vdd=VDD):
             continue
         man = sum(bits[f"man{bit}"] << bit for bit in range(8))
         exp = sum(bits[f"exp{bit}"] << bit for bit in range(3))
-        words.append(Word(bits["rng"], man, exp, bits["sat"]))
+        words.append(Word(bits["rng"], man, exp, bits["sat"], bits["pd"]))
     return words
 
 
@@ -227,10 +253,44 @@ def check_compiled(pairs):
 
 # checks
 
-def word_setting(word, codes):
-    """(range, code) that a word selects, or None when the fine law holds no such word."""
-    code = codes.get((word.man, word.exp))
-    return None if code is None else ("high" if word.rng else "low", code)
+def word_table(law):
+    """Every DAC word that a code and a fraction give, with the pairs that give it.
+
+    The pairs of one word are listed with fraction 0 first and then by the size of
+    the fraction, since many words are reached from two neighbouring codes.
+    """
+    table = {}
+    for code, (man, exp) in enumerate(law):
+        for fraction in range(FRACTION_MIN, FRACTION_MAX + 1):
+            scaled = scaled_word(man, exp, fraction)[:2]
+            table.setdefault(scaled, []).append((code, fraction))
+    for pairs in table.values():
+        pairs.sort(key=lambda pair: (abs(pair[1]), pair[1], pair[0]))
+    return table
+
+
+def expected_word(setting, law):
+    """(man, exp, sat) that the logic must put out at a setting.
+
+    In power-down man and exp are zero, and sat keeps the value of the registers.
+    """
+    man, exp, clipped = scaled_word(*law[setting.code], setting.fraction)
+    sat = int(setting.sat or clipped)
+    return (0, 0, sat) if setting.pd else (man, exp, sat)
+
+
+def word_setting(word, table, expected=None):
+    """(range, code, fraction) that a word selects, or None when no code and fraction give it.
+
+    The expected setting is taken when it gives the word, so the model runs once there.
+    """
+    pairs = table.get((word.man, word.exp))
+    if not pairs:
+        return None
+    rng = "high" if word.rng else "low"
+    if expected is not None and expected[0] == rng and tuple(expected[1:]) in pairs:
+        return tuple(expected)
+    return (rng, *pairs[0])
 
 
 def check_words(phases, expected, words, law):
@@ -241,36 +301,41 @@ def check_words(phases, expected, words, law):
             messages.append(f"{phase.label}: an output line is neither low nor high")
             continue
         rng = 1 if setting.rng == "high" else 0
-        man, exp = law[setting.code]
+        man, exp, sat = expected_word(setting, law)
         if word.rng != rng:
             messages.append(f"{phase.label}: rng {word.rng}, expected {rng}")
         if (word.man, word.exp) != (man, exp):
             messages.append(f"{phase.label}: word man {word.man} exp {word.exp}, expected man {man} exp {exp} "
-                            f"(code {setting.code})")
-        if word.sat != setting.sat:
-            messages.append(f"{phase.label}: sat {word.sat}, expected {int(setting.sat)}")
-    return messages, 3 * len(phases)
+                            f"(code {setting.code} fraction {setting.fraction}{', power-down' if setting.pd else ''})")
+        if word.sat != sat:
+            messages.append(f"{phase.label}: sat {word.sat}, expected {sat}")
+        if word.pd != setting.pd:
+            messages.append(f"{phase.label}: pd {word.pd}, expected {int(setting.pd)}")
+    return messages, 4 * len(phases)
 
 
 def check_cutoffs(phases, expected, driven, cutoffs):
     """Messages for every phase whose model cutoff misses, and the number of checks.
 
-    driven holds the (range, code) that the logic's word selects, or None.
+    driven holds the (range, code, fraction) that the logic's word selects, or None.
+    Phases in power-down are checked as words only.
     """
     messages = []
     checks = 0
     for phase, setting, actual in zip(phases, expected, driven, strict=True):
-        wanted = cutoffs[setting.rng, setting.code]
+        if setting.pd:
+            continue
+        wanted = cutoffs[setting.key]
         checks += 1 + (phase.target_hz is not None)
         if actual is None:
-            messages.append(f"{phase.label}: the logic's word is no word of the fine law, so the model was not run")
+            messages.append(f"{phase.label}: no code and fraction give the logic's word, so the model was not run")
             if phase.target_hz is not None:
                 messages.append(f"{phase.label}: no model cutoff to compare with {phase.target_hz:g} Hz")
             continue
         fc = cutoffs[actual]
         if abs(fc / wanted - 1) > MATCH_TOLERANCE:
             messages.append(f"{phase.label}: model cutoff {fc:.5g} Hz, expected {wanted:.5g} Hz "
-                            f"({setting.rng} code {setting.code})")
+                            f"({setting.rng} code {setting.code} fraction {setting.fraction})")
         if phase.target_hz is not None and abs(fc / phase.target_hz - 1) > TARGET_TOLERANCE:
             messages.append(f"{phase.label}: model cutoff {fc:.5g} Hz, off its target {phase.target_hz:g} Hz "
                             f"by more than {100 * TARGET_TOLERANCE:.2g} %")
@@ -287,7 +352,7 @@ def main():
     compiled = model.osdi_files()
     check_compiled([(bench.root() / "model" / f"{path.stem}.va", path) for path in compiled])
     law = bench.law()
-    codes = {word: code for code, word in enumerate(law)}
+    table = word_table(law)
 
     # logic
     changes, reads, stop = schedule(PHASES)
@@ -297,18 +362,24 @@ def main():
     words = read_words(folder / "logic.dat", reads)
     expected = expected_settings(PHASES)
 
-    # model at the words the logic put out and at the expected ones
-    driven = [None if word is None else word_setting(word, codes) for word in words]
-    settings = sorted({(setting.rng, setting.code) for setting in expected} | {setting for setting in driven if setting})
+    # model at the words the logic put out and at the expected ones, power-down aside
+    driven = [None if word is None or setting.pd else word_setting(word, table, setting.key)
+              for word, setting in zip(words, expected)]
+    settings = sorted({setting.key for setting in expected if not setting.pd}
+                      | {setting for setting in driven if setting})
     cutoffs = model_cutoffs(settings, folder / "model")
 
     word_messages, word_checks = check_words(PHASES, expected, words, law)
     cutoff_messages, cutoff_checks = check_cutoffs(PHASES, expected, driven, cutoffs)
     for phase, setting, word, actual in zip(PHASES, expected, words, driven):
-        shown = "unknown" if word is None else f"rng {word.rng} man {word.man} exp {word.exp} sat {word.sat}"
+        shown = ("unknown" if word is None
+                 else f"rng {word.rng} man {word.man} exp {word.exp} sat {word.sat} pd {word.pd}")
+        wanted = f"{setting.rng} code {setting.code} fraction {setting.fraction}"
+        if setting.pd:
+            print(f"{phase.label}: {shown}, power-down, registers at {wanted}")
+            continue
         fc = f"{cutoffs[actual]:.5g} Hz" if actual else "not run"
-        print(f"{phase.label}: {shown}, model cutoff {fc}, "
-              f"expected {setting.rng} code {setting.code} at {cutoffs[setting.rng, setting.code]:.5g} Hz")
+        print(f"{phase.label}: {shown}, model cutoff {fc}, expected {wanted} at {cutoffs[setting.key]:.5g} Hz")
     for message in word_messages + cutoff_messages:
         print(f"FAIL {message}")
 

@@ -14,7 +14,7 @@ logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
 
 Phase, Setting, Word = logic.Phase, logic.Setting, logic.Word
-SETTING, LOW, HIGH = logic.ADDR_SETTING, logic.ADDR_TRIM_LOW, logic.ADDR_TRIM_HIGH
+SETTING, LOW, HIGH, POWER = logic.ADDR_SETTING, logic.ADDR_TRIM_LOW, logic.ADDR_TRIM_HIGH, logic.ADDR_POWER
 
 
 # reference of the register file
@@ -26,34 +26,50 @@ def test_signed7_reads_the_sign_bit():
     assert logic.signed7(logic.trim_word(-20)) == -20
 
 
-def test_expected_settings_add_clip_and_keep_a_trim_per_range():
+def test_trim_word_puts_the_fraction_above_the_code_trim():
+    assert logic.trim_word(-3, -16) == 0x800 | 0x7D
+    assert logic.trim_word(5, 15) == 0x780 | 0x05
+    assert logic.signed5(logic.trim_word(-1, -1) >> 7) == -1
+    assert logic.signed7(logic.trim_word(-1, -1)) == -1
+    assert logic.signed5(0x0F) == 15 and logic.signed5(0x10) == -16
+
+
+def test_expected_settings_add_clip_and_keep_a_trim_and_fraction_per_range():
     phases = [
         Phase("reset", ()),
         Phase("high 54", ((SETTING, 64 + 54),)),
-        Phase("low trim -3 while high", ((LOW, logic.trim_word(-3)),)),
-        Phase("low 10", ((SETTING, 10),)),
-        Phase("high trim +20", ((HIGH, 20), (SETTING, 64 + 54))),
+        Phase("low trim -3, fraction +7 while high", ((LOW, logic.trim_word(-3, 7)),)),
+        Phase("low 10, unused bits set", ((SETTING, 0xF80 | 10),)),
+        Phase("high trim +20, fraction -16", ((HIGH, logic.trim_word(20, -16)), (SETTING, 64 + 54))),
         Phase("low 2", ((SETTING, 2),)),
-        Phase("unused address", ((logic.ADDR_UNUSED, 0x7F),)),
+        Phase("power-down", ((POWER, 1),)),
+        Phase("high 5 in power-down", ((SETTING, 64 + 5),)),
+        Phase("reserved power bits clear pd", ((POWER, 0xFFE),)),
     ]
     assert logic.expected_settings(phases) == [
-        Setting("low", 32, False),
-        Setting("high", 54, False),
-        Setting("high", 54, False),
-        Setting("low", 7, False),
-        Setting("high", 63, True),
-        Setting("low", 0, True),
-        Setting("low", 0, True),
+        Setting("low", 32, 0, False),
+        Setting("high", 54, 0, False),
+        Setting("high", 54, 0, False),
+        Setting("low", 7, 7, False),
+        Setting("high", 63, -16, True),
+        Setting("low", 0, 7, True),
+        Setting("low", 0, 7, True, True),
+        Setting("high", 25, -16, False, True),
+        Setting("high", 25, -16, False, False),
     ]
 
 
-def test_bench_phases_cover_named_settings_and_both_saturations():
+def test_bench_phases_cover_named_settings_fractions_saturations_and_power_down():
     expected = logic.expected_settings(logic.PHASES)
     named = {phase.target_hz: setting for phase, setting in zip(logic.PHASES, expected) if phase.target_hz}
-    assert named[1e6] == Setting("high", 54, False)
-    assert named[1e4] == Setting("low", 9, False)
+    assert named[1e6] == Setting("high", 54, 0, False)
+    assert named[1e4] == Setting("low", 9, 0, False)
     saturated = {setting.code for setting in expected if setting.sat}
     assert saturated == {0, 63}
+    powered = [setting for setting in expected if not setting.pd]
+    assert {("high", 54, -16), ("high", 54, 15), ("low", 9, -16)} <= {setting.key for setting in powered}
+    flags = [setting.pd for setting in expected]
+    assert True in flags and flags[-1] is False and flags.index(True) > 0
 
 
 # stimulus
@@ -67,16 +83,16 @@ def level_at(changes, line, time):
 
 
 def test_schedule_puts_each_write_on_a_rising_clock_edge():
-    phases = [Phase("one", ((HIGH, 0x5A),)), Phase("two", ((SETTING, 64 + 3), (LOW, 0x01)))]
+    phases = [Phase("one", ((HIGH, 0xA5A),)), Phase("two", ((SETTING, 64 + 3), (LOW, 0x801)))]
     changes, reads, stop = logic.schedule(phases)
     rises = sorted(time for time, name, value in changes if name == "clk" and value == 1)
     writes = []
     for rise in rises:
         if level_at(changes, "we", rise) and level_at(changes, "rst_n", rise):
             address = 2 * level_at(changes, "a1", rise) + level_at(changes, "a0", rise)
-            data = sum(level_at(changes, f"w{bit}", rise) << bit for bit in range(7))
+            data = sum(level_at(changes, f"w{bit}", rise) << bit for bit in range(12))
             writes.append((address, data))
-    assert writes == [(HIGH, 0x5A), (SETTING, 64 + 3), (LOW, 0x01)]
+    assert writes == [(HIGH, 0xA5A), (SETTING, 64 + 3), (LOW, 0x801)]
     assert len(rises) == 2 + 3 + 2
     assert len(reads) == 2 and reads[0] < reads[1] < stop
     assert all(rise < reads[0] for rise in rises[:4]) and all(rise > reads[0] for rise in rises[4:])
@@ -90,27 +106,27 @@ def test_pwl_gives_edges_of_one_nanosecond():
 # outputs read from the transient
 
 def test_read_words_decodes_bits_in_order():
-    words = logic.read_words(CASES / "wrdata_logic_words.txt", [0.5e-6, 1.5e-6, 2.5e-6])
-    assert words[0] == Word(rng=1, man=158, exp=6, sat=0)
-    assert words[1] == Word(rng=0, man=1, exp=1, sat=1)
+    words = logic.read_words(CASES / "wrdata_logic_words_pd.txt", [0.5e-6, 1.5e-6, 2.5e-6])
+    assert words[0] == Word(rng=1, man=158, exp=6, sat=0, pd=0)
+    assert words[1] == Word(rng=0, man=1, exp=1, sat=1, pd=1)
     assert words[2] is None
 
 
 def test_read_words_fails_outside_the_transient():
     with pytest.raises(BenchError):
-        logic.read_words(CASES / "wrdata_logic_words.txt", [0.5e-6, 4e-6])
+        logic.read_words(CASES / "wrdata_logic_words_pd.txt", [0.5e-6, 4e-6])
 
 
 def test_read_words_fails_on_missing_or_garbled_data(tmp_path):
     with pytest.raises(BenchError):
         logic.read_words(tmp_path / "none.dat", [1e-6])
     garbled = tmp_path / "garbled.dat"
-    lines = (CASES / "wrdata_logic_words.txt").read_text().splitlines()
+    lines = (CASES / "wrdata_logic_words_pd.txt").read_text().splitlines()
     garbled.write_text("\n".join(lines[:2] + [lines[2].replace("1.80000000e+00", "high", 1)]) + "\n")
     with pytest.raises(BenchError):
         logic.read_words(garbled, [0.5e-6])
     short = tmp_path / "short.dat"
-    short.write_text("\n".join([lines[0].replace(" v(sat)", "")] + [" ".join(line.split()[:-1]) for line in lines[1:]]))
+    short.write_text("\n".join([lines[0].replace(" v(pd)", "")] + [" ".join(line.split()[:-1]) for line in lines[1:]]))
     with pytest.raises(BenchError):
         logic.read_words(short, [0.5e-6])
 
@@ -138,58 +154,89 @@ def test_compiled_model_older_than_its_source_fails(tmp_path):
 
 # checks
 
-LAW = [(100 + code, code % 8) for code in range(64)]
+LAW = [(128 + 2 * code, code % 8) for code in range(64)]
+
+
+def test_expected_word_scales_by_the_fraction_and_zeroes_in_power_down():
+    law = [(252, 0), (135, 1)] + [(200, 7)] * 61 + [(250, 7)]
+    assert logic.expected_word(Setting("high", 0, 15, False), law) == (133, 1, 0)
+    assert logic.expected_word(Setting("high", 1, -16, False), law) == (253, 0, 0)
+    assert logic.expected_word(Setting("low", 63, 15, False), law) == (255, 7, 1)
+    assert logic.expected_word(Setting("low", 63, 0, True), law) == (250, 7, 1)
+    assert logic.expected_word(Setting("low", 63, 15, True, True), law) == (0, 0, 1)
+    assert logic.expected_word(Setting("low", 0, 0, False, True), law) == (0, 0, 0)
 
 
 def test_word_checks_count_each_wrong_output():
-    phases = [Phase("a", ()), Phase("b", ()), Phase("c", ())]
-    expected = [Setting("low", 5, False), Setting("high", 63, True), Setting("high", 0, True)]
-    right = [Word(0, 105, 5, 0), Word(1, 163, 7, 1), Word(1, 100, 0, 1)]
+    phases = [Phase("a", ()), Phase("b", ()), Phase("c", ()), Phase("d", ())]
+    expected = [Setting("low", 5, 0, False), Setting("high", 63, 0, True), Setting("high", 0, 0, True),
+                Setting("low", 2, 3, False, True)]
+    right = [Word(0, 138, 5, 0, 0), Word(1, 254, 7, 1, 0), Word(1, 128, 0, 1, 0), Word(0, 0, 0, 0, 1)]
     messages, checks = logic.check_words(phases, expected, right, LAW)
-    assert messages == [] and checks == 9
+    assert messages == [] and checks == 16
 
-    wrong = [Word(1, 105, 5, 0), Word(1, 163, 6, 0), None]
+    wrong = [Word(1, 138, 5, 0, 0), Word(1, 254, 6, 0, 0), None, Word(0, 134, 2, 0, 0)]
     messages, _ = logic.check_words(phases, expected, wrong, LAW)
-    assert len(messages) == 4
+    assert len(messages) == 6
     assert messages[0].startswith("a: rng 1")
     assert "exp 6" in messages[1] and messages[2].startswith("b: sat 0")
     assert messages[3].startswith("c:")
+    assert messages[4].startswith("d: word man 134") and messages[5].startswith("d: pd 0")
 
 
-def test_word_setting_maps_back_through_the_law():
-    codes = {word: code for code, word in enumerate(LAW)}
-    assert logic.word_setting(Word(1, 154, 6, 0), codes) == ("high", 54)
-    assert logic.word_setting(Word(0, 154, 6, 0), codes) == ("low", 54)
-    assert logic.word_setting(Word(0, 154, 5, 0), codes) is None
+def test_word_checks_see_a_fraction_of_the_wrong_sign():
+    phases = [Phase("a", ())]
+    expected = [Setting("high", 54, -16, False)]
+    law = [(149, 6)] * 64
+    messages, _ = logic.check_words(phases, expected, [Word(1, 140, 6, 0, 0)], law)
+    assert messages == []
+    messages, _ = logic.check_words(phases, expected, [Word(1, 158, 6, 0, 0)], law)
+    assert len(messages) == 1 and "expected man 140" in messages[0]
+
+
+def test_word_setting_maps_back_through_codes_and_fractions():
+    law = [(128 + 4 * code, 3) for code in range(32)] + [(128 + 4 * code, 4) for code in range(32)]
+    table = logic.word_table(law)
+    assert logic.word_setting(Word(1, 136, 3, 0, 0), table) == ("high", 2, 0)
+    assert logic.word_setting(Word(0, 136, 3, 0, 0), table) == ("low", 2, 0)
+    assert logic.word_setting(Word(0, 136, 3, 0, 0), table, ("low", 1, 8)) == ("low", 1, 8)
+    assert logic.word_setting(Word(0, 136, 3, 0, 0), table, ("high", 1, 8)) == ("low", 2, 0)
+    assert logic.word_setting(Word(0, 136, 3, 0, 0), table, ("low", 1, 6)) == ("low", 2, 0)
+    assert logic.word_setting(Word(0, 150, 5, 0, 0), table) is None
+    assert logic.word_setting(Word(0, 0, 0, 0, 0), table) is None
+    assert (128, 3) in table and (135, 2) not in table
+    assert logic.word_setting(Word(0, 128, 3, 0, 0), table) == ("low", 0, 0)
+    assert logic.word_setting(Word(1, 240, 2, 0, 0), table) == ("high", 0, -16)
 
 
 def test_cutoff_checks_catch_one_step_either_way_and_the_target():
-    phases = [Phase("named", (), 1e6), Phase("plain", ())]
-    expected = [Setting("high", 54, False), Setting("low", 8, False)]
+    phases = [Phase("named", (), 1e6), Phase("plain", ()), Phase("off", ())]
+    expected = [Setting("high", 54, 0, False), Setting("low", 8, -16, False), Setting("low", 8, 0, False, True)]
     step = logic.bench.STEP
-    cutoffs = {("high", 54): 1.004e6, ("high", 55): 1.004e6 * step, ("high", 53): 1.004e6 / step,
-               ("low", 8): 9.84e3, ("low", 9): 9.84e3 * step, ("low", 7): 9.84e3 / step}
+    cutoffs = {("high", 54, 0): 1.004e6, ("high", 55, 0): 1.004e6 * step, ("high", 53, 0): 1.004e6 / step,
+               ("low", 8, -16): 9.84e3, ("low", 9, -16): 9.84e3 * step, ("low", 7, -16): 9.84e3 / step}
 
-    messages, checks = logic.check_cutoffs(phases, expected, [("high", 54), ("low", 8)], cutoffs)
+    messages, checks = logic.check_cutoffs(phases, expected, [("high", 54, 0), ("low", 8, -16), None], cutoffs)
     assert messages == [] and checks == 3
 
-    for high, low in ((("high", 55), ("low", 7)), (("high", 53), ("low", 9))):
-        messages, _ = logic.check_cutoffs(phases, expected, [high, low], cutoffs)
+    for high, low in ((("high", 55, 0), ("low", 7, -16)), (("high", 53, 0), ("low", 9, -16))):
+        messages, _ = logic.check_cutoffs(phases, expected, [high, low, None], cutoffs)
         assert len(messages) == 3
         assert messages[0].startswith("named: model cutoff") and "expected" in messages[0]
         assert "off its target" in messages[1]
         assert messages[2].startswith("plain:")
 
-    messages, _ = logic.check_cutoffs(phases, expected, [None, ("low", 8)], cutoffs)
+    messages, _ = logic.check_cutoffs(phases, expected, [None, ("low", 8, -16), None], cutoffs)
     assert len(messages) == 2 and all(message.startswith("named:") for message in messages)
 
 
 def test_target_check_sees_a_near_miss_but_not_the_typical_offset():
     phases = [Phase("named", (), 1e4)]
-    expected = [Setting("low", 8, False)]
-    messages, _ = logic.check_cutoffs(phases, expected, [("low", 8)], {("low", 8): 0.984e4})
+    expected = [Setting("low", 8, 0, False)]
+    key = ("low", 8, 0)
+    messages, _ = logic.check_cutoffs(phases, expected, [key], {key: 0.984e4})
     assert messages == []
-    messages, _ = logic.check_cutoffs(phases, expected, [("low", 8)], {("low", 8): 0.97e4})
+    messages, _ = logic.check_cutoffs(phases, expected, [key], {key: 0.97e4})
     assert len(messages) == 1 and "off its target" in messages[0]
-    messages, _ = logic.check_cutoffs(phases, expected, [("low", 8)], {("low", 8): 1.03e4})
+    messages, _ = logic.check_cutoffs(phases, expected, [key], {key: 1.03e4})
     assert len(messages) == 1 and "off its target" in messages[0]
