@@ -46,7 +46,7 @@ function automatic logic [10:0] fine_law(input logic [5:0] code);
     6'd41: fine_law = {8'd167, 3'd4};
     6'd42: fine_law = {8'd182, 3'd4};
     6'd43: fine_law = {8'd199, 3'd4};
-    6'd44: fine_law = {8'd217, 3'd4};
+    6'd44: fine_law = {8'd218, 3'd4};
     6'd45: fine_law = {8'd238, 3'd4};
     6'd46: fine_law = {8'd132, 3'd5};
     6'd47: fine_law = {8'd145, 3'd5};
