@@ -14,7 +14,7 @@ FIRST_DRIVES = {"1m": (0.1, 0.2), "10k": (0.03, 0.06)}
 
 header, netlist, run = bench.environment()
 if sys.argv[1:] == ["trimmed"]:
-    codes, _ = trimmed.trimmed_codes(header, netlist, run)
+    codes, _, _ = trimmed.trimmed_codes(header, netlist, run)
     settings = {"1m": ("high", codes["high", 1e6]), "10k": ("low", codes["low", 10e3])}
 elif sys.argv[1:]:
     sys.exit(f"dr: unknown arguments {sys.argv[1:]}")

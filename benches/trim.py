@@ -1,23 +1,31 @@
-"""trim: cutoff at the reference code, trim procedure with the ratio table, cutoff at the returned code.
+"""trim: cutoff at the reference code, trim procedure with the ratio table, cutoff at the returned setting.
 
 Every target is trimmed from the one measured cutoff of its range, with the
-ratio table at the corner's temperature, and the returned code is written
-with zero offset.
+ratio table at the corner's temperature, once to a whole code written with zero
+offset and once to a code and a trim fraction.
 """
 import sys
 
 from thule_biquad import bench, trimmed
 
 header, netlist, run = bench.environment()
-codes, measured = trimmed.trimmed_codes(header, netlist, run)
-cutoffs = trimmed.measured_cutoffs(header, netlist, run, sorted(set((rng, code) for (rng, _), code in codes.items())),
-                                   "trimmed")
+codes, fine, measured = trimmed.trimmed_codes(header, netlist, run)
+settings = sorted({(rng, code) for (rng, _), code in codes.items()}
+                  | {(rng, code, fraction) for (rng, _), (code, fraction) in fine.items()})
+cutoffs = trimmed.measured_cutoffs(header, netlist, run, settings, "trimmed")
 
 for (rng, target), code in codes.items():
     error = 100 * (cutoffs[rng, code] / target - 1)
     label = {100e3: "", 10e3: "_10k", 1e6: "_1m"}[target]
     print(f"{rng}{label}_code = {code}")
     print(f"{rng}{label}_err_pct = {error:.4g}")
+for (rng, target), (code, fraction) in fine.items():
+    setting = (rng, code, fraction) if fraction else (rng, code)
+    error = 100 * (cutoffs[setting] / target - 1)
+    label = {100e3: f"100k_{rng}", 10e3: "10k", 1e6: "1m"}[target]
+    print(f"fine_{label}_code = {code}")
+    print(f"fine_{label}_fraction = {fraction}")
+    print(f"fine_{label}_err_pct = {error:.4g}")
 for rng in trimmed.TARGETS:
     print(f"{rng}_reference_khz = {measured[rng] / 1e3:.5g}")
 print(f"table_temperature_c = {bench.header_temperature(header):g}")

@@ -14,7 +14,7 @@ from thule_biquad import bench, trimmed
 
 header, netlist, run = bench.environment()
 temperature = bench.header_temperature(header)
-codes, measured = trimmed.trimmed_codes(header, netlist, run)
+codes, _, measured = trimmed.trimmed_codes(header, netlist, run)
 code_1m = codes["high", 1e6]
 
 # THD at the trimmed 1 MHz code

@@ -18,24 +18,32 @@ OTA_INSTANCES = ("x_in", "x_int1", "x_int2", "x_damp")
 def trimmed_codes(header, netlist, run_folder, targets=TARGETS):
     """Trimmed code of every target, from one measured cutoff per range and the table at the header's temperature.
 
-    Returns the codes by (range, target) and the measured reference cutoffs by range.
+    Returns the codes by (range, target), the (code, fraction) pairs that the
+    trim with a fraction returns for the same measurements, and the measured
+    reference cutoffs by range.
     """
     table = trim.table_at(bench.ratio_tables(), bench.header_temperature(header))
     digest = trim.netlist_digest(bench.netlists() + bench.law_files())
     references = [(rng, table[rng].reference_code) for rng in targets]
     cutoffs = measured_cutoffs(header, netlist, run_folder, references, "reference")
     measured = {rng: cutoffs[rng, code] for rng, code in references}
-    codes = {(rng, target): trim.trim_code(table, rng, table[rng].reference_code, measured[rng], target, digest)
-             for rng, range_targets in targets.items() for target in range_targets}
-    return codes, measured
+    words = bench.law()
+    codes, fine = {}, {}
+    for rng, range_targets in targets.items():
+        reference = table[rng].reference_code
+        for target in range_targets:
+            codes[rng, target] = trim.trim_code(table, rng, reference, measured[rng], target, digest)
+            fine[rng, target] = trim.trim_setting(table, words, rng, reference, measured[rng], target, digest)
+    return codes, fine, measured
 
 
 def measured_cutoffs(header, netlist, run_folder, settings, name):
-    """Cutoff of each (range, code) setting, from one deck."""
+    """Cutoff of each setting, (range, code) or (range, code, fraction), from one deck."""
     run_folder = Path(run_folder)
-    control = "".join(bench.ac_lines(rng, code, f"{name}_{rng}_{code}.dat") for rng, code in settings)
+    control = "".join(bench.ac_lines(setting[0], setting[1], f"{name}_{bench.label(setting)}.dat",
+                                     fraction=setting[2] if len(setting) > 2 else 0) for setting in settings)
     bench.run(bench.filter_deck(f"{name}: cutoffs", header, netlist, control), run_folder, name)
-    return {(rng, code): bench.measured_cutoff(run_folder / f"{name}_{rng}_{code}.dat") for rng, code in settings}
+    return {setting: bench.measured_cutoff(run_folder / f"{name}_{bench.label(setting)}.dat") for setting in settings}
 
 
 # Tone runs
