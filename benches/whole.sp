@@ -14,7 +14,8 @@ Iref iref 0 5u
 Vclk clk_src 0 pulse(0 {vdd} 1u 1n 1n {tck/2-1n} {tck} 25)
 Vrst rst_src 0 pwl(0 0 2.5u 0 2.501u {vdd})
 Vwe  we_src  0 pwl(0 0 3.32u 0 3.321u {vdd} 3.42u {vdd} 3.421u 0)
-* setting word {range 1, fine 54} = 1110110, on wdata[6:0]
+* setting word {range 1, fine 54} = 1110110, on wdata[6:0], the upper bits low
+Vhigh w_high 0 0
 Vw6 w6_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
 Vw5 w5_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
 Vw4 w4_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
@@ -34,40 +35,18 @@ Rw3 w3_src w3 1k
 Rw2 w2_src w2 1k
 Rw1 w1_src w1 1k
 Rw0 w0_src w0 1k
+Rw11 w_high w11 1k
+Rw10 w_high w10 1k
+Rw9 w_high w9 1k
+Rw8 w_high w8 1k
+Rw7 w_high w7 1k
 Ra1 a1_src a1 1k
 Ra0 a0_src a0 1k
 Cclk clk 0 5f
 Crst rst_n 0 5f
 Cwe we 0 5f
 
-* biquad_ctrl under Icarus
-.model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/biquad_ctrl.vvp"]
-a_in [clk rst_n we a1 a0 w6 w5 w4 w3 w2 w1 w0] [d_clk d_rst d_we d_a1 d_a0 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] to_logic
-a_ctrl [d_clk d_rst d_we d_a1 d_a0 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
-+ [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat] null ctrl
-a_out [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat]
-+ [rng_q man7_q man6_q man5_q man4_q man3_q man2_q man1_q man0_q exp2_q exp1_q exp0_q sat] to_analog
-
-* control word to the four OTAs as a standard-cell output drives it
-* The bridges are ideal, so each line gets a 2 kohm driver and 30 fF of wire.
-.subckt logic_line q line
-Rdrive q line 2k
-Cwire line 0 30f
-.ends logic_line
-x_rng  rng_q  rng  logic_line
-x_man7 man7_q man7 logic_line
-x_man6 man6_q man6 logic_line
-x_man5 man5_q man5 logic_line
-x_man4 man4_q man4 logic_line
-x_man3 man3_q man3 logic_line
-x_man2 man2_q man2 logic_line
-x_man1 man1_q man1 logic_line
-x_man0 man0_q man0 logic_line
-x_exp2 exp2_q exp2 logic_line
-x_exp1 exp1_q exp1 logic_line
-x_exp0 exp0_q exp0 logic_line
+.include $ROOT/benches/ctrl.inc
 
 * filter, input referred to the vcm pin
 x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core

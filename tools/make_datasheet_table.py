@@ -100,6 +100,14 @@ CORNER_FIGURES = (
     ("dr_trimmed", "dr_1m_db", "dynamic range at the trimmed 1 MHz code, dB", ".1f"),
     ("dr_trimmed", "code_10k", "code that the trim returns for 10 kHz (low range)", ".0f"),
     ("dr_trimmed", "dr_10k_db", "dynamic range at the trimmed 10 kHz code, dB", ".1f"),
+    ("trim", "fine_1m_code", "code that the trim with a fraction returns for 1 MHz", ".0f"),
+    ("trim", "fine_1m_fraction", "fraction that it returns for 1 MHz", ".0f"),
+    ("trim", "fine_1m_err_pct", "cutoff error at that setting, %", "+.2f"),
+    ("trim", "fine_10k_code", "code that the trim with a fraction returns for 10 kHz", ".0f"),
+    ("trim", "fine_10k_fraction", "fraction that it returns for 10 kHz", ".0f"),
+    ("trim", "fine_10k_err_pct", "cutoff error at that setting, %", "+.2f"),
+    ("pd", "pd_current_ua", "current from vdd in power-down, uA", ".3g"),
+    ("pd", "wakeup_us", "wake-up from pd falling to vout within 1 %, us", ".3g"),
 )
 
 
