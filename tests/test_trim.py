@@ -9,7 +9,8 @@ from thule_biquad.bench import law
 from thule_biquad.law import scaled_word, word_value
 from thule_biquad.trim import (RangeTable, TableError, TrimError, compare_tables, load_table, main, table_at,
                                nearest_code, nearest_setting, netlist_digest, predicted_cutoff,
-                               predicted_cutoffs, range_from_cutoffs, trim_code, trim_setting, write_table)
+                               predicted_cutoffs, range_from_cutoffs, retrim_setting, trim_code, trim_setting,
+                               write_table)
 
 STEP = 1.052
 DIGEST = hashlib.sha256(b"netlists").hexdigest()
@@ -560,3 +561,56 @@ def test_trim_setting_stale_digest():
 def test_predicted_cutoff_bad_setting(code, fraction, message):
     with pytest.raises(TrimError, match=message):
         predicted_cutoff(table(), law_words(), "high", 9, 100e3, code, fraction)
+
+
+# second step of the trim with a fraction
+
+@pytest.mark.parametrize("measured, wanted", [((30, 5), (20, -9)), ((20, -9), (30, 5)), ((63, 0), (30, -16))])
+def test_retrim_from_a_trimmed_setting(measured, wanted):
+    words = spaced_words()
+    ratios = power_table(words)
+    gain = 1.07
+    target = gain * power_cutoff(words, *wanted)
+    assert retrim_setting(ratios, words, "high", measured, gain * power_cutoff(words, *measured), target,
+                          digest=DIGEST) == wanted
+
+
+def test_retrim_agrees_with_the_first_step_on_a_typical_part():
+    words = spaced_words()
+    ratios = power_table(words)
+    target = power_cutoff(words, 30, -6)
+    first = trim_setting(ratios, words, "high", 9, 100e3, target)
+    assert retrim_setting(ratios, words, "high", first, power_cutoff(words, *first), target) == first == (30, -6)
+
+
+def test_retrim_moves_against_a_high_reading():
+    words = spaced_words()
+    ratios = power_table(words)
+    target = power_cutoff(words, 30, 0)
+    # the part reads one fraction-sized step high at (30, 0), so the retrim asks for less current
+    code, fraction = retrim_setting(ratios, words, "high", (30, 0), target * 1.02, target)
+    assert (code, fraction) < (30, 0) and value(words, code, fraction) < value(words, 30, 0)
+    code, fraction = retrim_setting(ratios, words, "high", (30, 0), target / 1.02, target)
+    assert value(words, code, fraction) > value(words, 30, 0)
+
+
+@pytest.mark.parametrize("arguments, error, message", [
+    (("high", (30,), 100e3, 100e3), TrimError, "code, fraction"),
+    (("high", [30, 0], 100e3, 100e3), TrimError, "code, fraction"),
+    (("high", (30, 16), 100e3, 100e3), TrimError, "fraction"),
+    (("high", (64, 0), 100e3, 100e3), TrimError, "code"),
+    (("high", (30, 0), float("nan"), 100e3), TrimError, "measured_fc"),
+    (("high", (30, 0), 100e3, -1.0), TrimError, "target_fc"),
+    (("mid", (30, 0), 100e3, 100e3), TrimError, "range"),
+])
+def test_retrim_bad_arguments(arguments, error, message):
+    words = spaced_words()
+    with pytest.raises(error, match=message):
+        retrim_setting(power_table(words), words, *arguments)
+
+
+def test_retrim_stale_digest():
+    words = spaced_words()
+    with pytest.raises(TableError, match="stale"):
+        retrim_setting(power_table(words), words, "high", (30, 0), 100e3, 100e3,
+                       digest=hashlib.sha256(b"other").hexdigest())

@@ -400,6 +400,38 @@ def trim_setting(table, words, rng, measured_code, measured_fc, target_fc, diges
     return nearest_setting(candidates, target_fc)
 
 
+def retrim_setting(table, words, rng, measured_setting, measured_fc, target_fc, digest=None):
+    """Fine code and trim fraction nearest target_fc, from a cutoff measured at a trimmed setting.
+
+    The second step of the trim with a fraction: the part is measured again at
+    the (code, fraction) that trim_setting returned, and every setting is
+    predicted from that measurement with the same table. Near the target the
+    table's ratios drift far less over process than between the reference code
+    and a target a decade away.
+    """
+    if rng not in RANGES:
+        raise TrimError(f"range {rng!r} is not one of {', '.join(RANGES)}")
+    if not isinstance(table, dict) or rng not in table or not isinstance(table[rng], RangeTable):
+        raise TrimError(f"no {rng} range in the ratio table; read it with load_table")
+    entry = table[rng]
+    if digest is not None and digest != entry.digest:
+        raise TableError(f"{rng} ratio table is stale: its digest {entry.digest[:12]}... "
+                         f"does not match the netlists' {str(digest)[:12]}...")
+    if not isinstance(measured_setting, tuple) or len(measured_setting) != 2:
+        raise TrimError(f"measured_setting: expected (code, fraction), got {measured_setting!r}")
+    code = _code(measured_setting[0], "measured code", TrimError)
+    fraction = _fraction(measured_setting[1])
+    measured_fc = _frequency(measured_fc, "measured_fc")
+    target_fc = _frequency(target_fc, "target_fc")
+    words = _words(words)
+
+    ratios = list(entry.ratios)
+    scale = measured_fc / _setting_cutoff(ratios, words, code, fraction)
+    candidates = [(c, f, scale * _setting_cutoff(ratios, words, c, f))
+                  for c in range(CODES) for f in range(FRACTION_MIN, FRACTION_MAX + 1)]
+    return nearest_setting(candidates, target_fc)
+
+
 # Command line
 
 def main(argv=None):

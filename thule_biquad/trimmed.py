@@ -37,6 +37,25 @@ def trimmed_codes(header, netlist, run_folder, targets=TARGETS):
     return codes, fine, measured
 
 
+def setting(rng, code, fraction=0):
+    """A setting as the benches key it: (range, code), with the fraction only when it is not zero."""
+    return (rng, code, fraction) if fraction else (rng, code)
+
+
+def retrimmed(header, fine, cutoffs):
+    """Second step of the trim with a fraction, from the cutoff measured at each first-step setting.
+
+    fine maps (range, target) to the (code, fraction) of the first step, and
+    cutoffs holds the cutoff measured there, keyed by setting().
+    """
+    table = trim.table_at(bench.ratio_tables(), bench.header_temperature(header))
+    digest = trim.netlist_digest(bench.netlists() + bench.law_files())
+    words = bench.law()
+    return {(rng, target): trim.retrim_setting(table, words, rng, (code, fraction),
+                                               cutoffs[setting(rng, code, fraction)], target, digest)
+            for (rng, target), (code, fraction) in fine.items()}
+
+
 def measured_cutoffs(header, netlist, run_folder, settings, name):
     """Cutoff of each setting, (range, code) or (range, code, fraction), from one deck."""
     run_folder = Path(run_folder)
