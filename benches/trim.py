@@ -29,6 +29,8 @@ for (rng, target), code in codes.items():
 for (rng, target), first in fine.items():
     label = {100e3: f"100k_{rng}", 10e3: "10k", 1e6: "1m"}[target]
     code, fraction = second[rng, target]
+    print(f"fine_{label}_first_code = {first[0]}")
+    print(f"fine_{label}_first_fraction = {first[1]}")
     print(f"fine_{label}_first_err_pct = {100 * (cutoffs[setting(rng, *first)] / target - 1):.4g}")
     print(f"fine_{label}_code = {code}")
     print(f"fine_{label}_fraction = {fraction}")
