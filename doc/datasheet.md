@@ -23,11 +23,12 @@ The analog core (biquad_core) and its control logic (biquad_ctrl) are separate m
 | rng | biquad_core | input | range bit, 1 selects the high range |
 | man[7:0] | biquad_core | input | tail DAC mantissa of the four OTAs |
 | exp[2:0] | biquad_core | input | tail DAC exponent of the shared reference |
+| pd | biquad_core | input | power-down, active high |
 | vdd, vss | biquad_core | supply | 1.62 to 1.98 V |
 | clk, rst_n | biquad_ctrl | input | register clock, asynchronous active-low reset |
-| we, addr[1:0], wdata[6:0] | biquad_ctrl | input | register write port |
-| rng, man[7:0], exp[2:0] | biquad_ctrl | output | control word of the core |
-| sat | biquad_ctrl | output | asserted when the trimmed code was clipped to 0 or 63 |
+| we, addr[1:0], wdata[11:0] | biquad_ctrl | input | register write port |
+| rng, man[7:0], exp[2:0], pd | biquad_ctrl | output | control word of the core |
+| sat | biquad_ctrl | output | asserted when the trimmed code was clipped to 0 or 63, or the scaled mantissa to 255 |
 
 ## Programming
 
@@ -38,10 +39,17 @@ A write with `we` asserted loads `wdata` into the register at `addr` on the risi
 | Address | Register | Bits | Reset | Description |
 |---|---|---|---|---|
 | 0 | setting | [6] range, [5:0] fine code | low range, code 32 | range and nominal fine code |
-| 1 | trim_low | [6:0], two's complement | 0 | offset added to the fine code in the low range |
-| 2 | trim_high | [6:0], two's complement | 0 | offset added to the fine code in the high range |
+| 1 | trim_low | [6:0] code offset, [11:7] fraction, both two's complement | 0 | trim of the low range |
+| 2 | trim_high | [6:0] code offset, [11:7] fraction, both two's complement | 0 | trim of the high range |
+| 3 | power | [0] pd, [11:1] reserved (write 0) | 0 | power-down |
 
-The code applied to the core is the fine code plus the selected range's trim offset, clipped to 0 to 63, and `sat` is asserted when it was clipped.
+The code applied to the core is the fine code plus the selected range's code offset, clipped to 0 to 63, and `sat` is asserted when it was clipped. The selected range's fraction f (-16 to 15) then scales the law's mantissa by (256 + f) / 256, rounded half up. A product above 255 is halved with the exponent raised by one, and one below 128 is doubled with the exponent lowered, so the mantissa keeps its eight bits. At exponent 7 the mantissa clips to 255 (and `sat` is asserted), and at exponent 0 it may stay below 128. One fraction step is 0.39 % of tail current, finer than the mantissa's own step of 0.4 to 0.8 %, so neighbouring fractions can give the same word. Bits [11:7] of the setting register are ignored.
+
+While pd is set, biquad_ctrl drives pd to the core and forces man and exp to zero, where the bit inverters leak least. Clearing pd restores the word from the registers on the same edge.
+
+### Power-down
+
+With pd high every current of the core stops. bias pulls vbt to vss, which turns off the tails, the follower sinks and the mirrors of all four OTAs. Each ota_prog also pulls the gates of mirrors 1 and 2 to vdd and mirror 3's gate to vss, the buffer's bias mirror is turned off, and the vcm string is opened at its top. vout, vcm, x and y float. The 5 uA reference current must be turned off with pd (the core cannot stop a current that is driven into iref), and must be back before pd falls. The filter is then back within 1 % of its settled output within the wake-up time given under Electrical characteristics, mostly the time that vbt and vcm take to charge. The pd bench drives pd and the word directly, and the whole_pd bench enters and leaves power-down through the register port with a reference that follows pd.
 
 ### Fine law
 

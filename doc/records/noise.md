@@ -15,11 +15,11 @@ Integrated from 10.22 Hz to the cutoff of 1022 kHz, where the sweep ends. The to
 |---|---|---|---|---|
 | x_int1 | 50.7 | 41 | 65.2 | 32.21 |
 | x_in | 50.5 | 41 | 65.1 | 32.14 |
-| x_damp | 19.8 | 32.1 | 37.7 | 10.77 |
+| x_damp | 19.8 | 32.1 | 37.7 | 10.78 |
 | x_int2 | 19.8 | 32.1 | 37.7 | 10.76 |
-| x_bias | 11.6 | 28.7 | 30.9 | 7.27 |
+| x_bias | 11.6 | 28.7 | 30.9 | 7.26 |
 | x_buf | 13.3 | 20.6 | 24.5 | 4.57 |
-| x_vcm | 0 | 13.5 | 13.5 | 1.38 |
+| x_vcm | 0.0107 | 13.5 | 13.5 | 1.38 |
 | bench | 0 | 10.9 | 10.9 | 0.90 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
@@ -38,7 +38,7 @@ Integrated from 10.22 Hz to the cutoff of 1022 kHz, where the sweep ends. The to
 | x_int2.xn3_out | 10.7 | 16.2 | 19.4 | 2.87 |
 | x_int2.xn3_in | 10.7 | 16.2 | 19.4 | 2.86 |
 | x_buf.xm1 | 8.25 | 13.5 | 15.8 | 1.90 |
-| x_buf.xm2 | 8.24 | 13.4 | 15.8 | 1.88 |
+| x_buf.xm2 | 8.24 | 13.4 | 15.8 | 1.89 |
 | x_in.xp1_in | 8.53 | 11.1 | 14 | 1.49 |
 | x_in.xp1_out | 8.44 | 11.1 | 14 | 1.48 |
 | x_int1.xp1_in | 8.51 | 11.1 | 14 | 1.48 |
@@ -50,24 +50,24 @@ Integrated from 10.22 Hz to the cutoff of 1022 kHz, where the sweep ends. The to
 | x_bias.xna_fix | 10 | 9.18 | 13.6 | 1.40 |
 | x_bias.xnref | 2.74 | 11.8 | 12.1 | 1.11 |
 | x_bias.xpd | 1.12 | 11.8 | 11.9 | 1.07 |
-| x_int2.xm1 | 7.75 | 8.36 | 11.4 | 0.99 |
+| x_int2.xm1 | 7.75 | 8.37 | 11.4 | 0.99 |
 | x_damp.xm1 | 7.65 | 8.26 | 11.3 | 0.96 |
 | x_damp.xm2 | 7.62 | 8.24 | 11.2 | 0.96 |
 | x_int2.xm2 | 7.53 | 8.17 | 11.1 | 0.94 |
-| 330 others | | | 41.8 | 13.27 |
+| 353 others | | | 41.8 | 13.27 |
 
 ## ss_cold (ss, 1.62 V, -40 C, res and cap high), 10 kHz setting (low range, fine code 9)
 
-Integrated from 10.07 Hz to the cutoff of 9.845 kHz, where the sweep ends. The total is 48.2 uV rms, and flicker is 37.3 % of its power.
+Integrated from 10.07 Hz to the cutoff of 9.843 kHz, where the sweep ends. The total is 48.2 uV rms, and flicker is 37.3 % of its power.
 
 | Block | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_in | 18.4 | 21.1 | 28 | 33.79 |
+| x_in | 18.4 | 21.1 | 28 | 33.78 |
 | x_int1 | 18.4 | 21 | 27.9 | 33.59 |
 | x_int2 | 7.9 | 16.6 | 18.4 | 14.54 |
 | x_damp | 7.88 | 16.5 | 18.3 | 14.44 |
 | x_buf | 8.01 | 1.99 | 8.25 | 2.93 |
-| x_vcm | 0 | 3.9 | 3.9 | 0.65 |
+| x_vcm | 0.00937 | 3.9 | 3.9 | 0.65 |
 | bench | 0 | 1.05 | 1.05 | 0.05 |
 | x_bias | 0.418 | 0.444 | 0.609 | 0.02 |
 
@@ -82,7 +82,7 @@ Integrated from 10.07 Hz to the cutoff of 9.845 kHz, where the sweep ends. The t
 | x_damp.xn3_out | 2.64 | 10.4 | 10.8 | 4.98 |
 | x_damp.xn3_in | 2.63 | 10.4 | 10.7 | 4.97 |
 | x_int1.xm2 | 9.82 | 2.86 | 10.2 | 4.51 |
-| x_in.xm1 | 9.77 | 2.82 | 10.2 | 4.46 |
+| x_in.xm1 | 9.77 | 2.82 | 10.2 | 4.45 |
 | x_in.xm2 | 9.77 | 2.82 | 10.2 | 4.45 |
 | x_int1.xm1 | 9.72 | 2.79 | 10.1 | 4.41 |
 | x_int1.xp1_out | 5.75 | 5.6 | 8.03 | 2.77 |
@@ -103,7 +103,7 @@ Integrated from 10.07 Hz to the cutoff of 9.845 kHz, where the sweep ends. The t
 | x_buf.xm3 | 2.46 | 0.469 | 2.51 | 0.27 |
 | x_int1.xp1_x | 1.71 | 1.67 | 2.39 | 0.25 |
 | x_in.xp2_x | 1.71 | 1.67 | 2.39 | 0.25 |
-| 330 others | | | 8.47 | 3.09 |
+| 353 others | | | 8.47 | 3.09 |
 
 ## tt (tt, 1.8 V, 27 C), 1 MHz setting (high range, fine code 54)
 
@@ -117,13 +117,13 @@ Integrated from 10.03 Hz to the cutoff of 1003 kHz, where the sweep ends. The to
 | x_damp | 22.1 | 40.8 | 46.4 | 11.08 |
 | x_bias | 14.6 | 42.8 | 45.2 | 10.54 |
 | x_buf | 14 | 25.8 | 29.4 | 4.44 |
-| x_vcm | 0 | 16 | 16 | 1.32 |
+| x_vcm | 0.00735 | 16 | 16 | 1.32 |
 | bench | 0 | 12.3 | 12.3 | 0.78 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
 | x_in.xn3_out | 30 | 26.6 | 40.1 | 8.30 |
-| x_in.xn3_in | 30 | 26.6 | 40.1 | 8.29 |
+| x_in.xn3_in | 30 | 26.6 | 40.1 | 8.28 |
 | x_int1.xn3_out | 29.9 | 26.6 | 40 | 8.25 |
 | x_int1.xn3_in | 29.9 | 26.5 | 40 | 8.23 |
 | x_bias.xne0_fix | 5.48 | 29.1 | 29.6 | 4.52 |
@@ -138,7 +138,7 @@ Integrated from 10.03 Hz to the cutoff of 1003 kHz, where the sweep ends. The to
 | x_bias.xna_fix | 12.7 | 14.9 | 19.6 | 1.98 |
 | x_buf.xm1 | 8.67 | 17 | 19.1 | 1.87 |
 | x_buf.xm2 | 8.53 | 16.7 | 18.8 | 1.82 |
-| x_bias.xnref | 3.32 | 17.7 | 18 | 1.67 |
+| x_bias.xnref | 3.32 | 17.7 | 18 | 1.66 |
 | x_in.xp2_out | 10 | 14 | 17.2 | 1.52 |
 | x_int1.xp2_out | 9.99 | 13.9 | 17.1 | 1.51 |
 | x_int1.xp1_out | 9.85 | 13.9 | 17.1 | 1.50 |
@@ -152,7 +152,7 @@ Integrated from 10.03 Hz to the cutoff of 1003 kHz, where the sweep ends. The to
 | x_damp.xm2 | 8.35 | 10.2 | 13.2 | 0.90 |
 | x_damp.xm1 | 8.39 | 10.2 | 13.2 | 0.90 |
 | x_int2.xm2 | 8.23 | 10.1 | 13 | 0.87 |
-| 330 others | | | 51.7 | 13.77 |
+| 353 others | | | 51.7 | 13.77 |
 
 ## tt (tt, 1.8 V, 27 C), 10 kHz setting (low range, fine code 9)
 
@@ -165,7 +165,7 @@ Integrated from 10 Hz to the cutoff of 10.24 kHz, where the sweep ends. The tota
 | x_int2 | 8.43 | 20.1 | 21.8 | 15.39 |
 | x_damp | 8.39 | 20 | 21.7 | 15.19 |
 | x_buf | 8.53 | 2.56 | 8.91 | 2.57 |
-| x_vcm | 0 | 4.32 | 4.32 | 0.60 |
+| x_vcm | 0.0064 | 4.32 | 4.32 | 0.60 |
 | bench | 0 | 1.21 | 1.21 | 0.05 |
 | x_bias | 0.552 | 0.686 | 0.88 | 0.03 |
 
@@ -173,7 +173,7 @@ Integrated from 10 Hz to the cutoff of 10.24 kHz, where the sweep ends. The tota
 |---|---|---|---|---|
 | x_in.xn3_out | 6.46 | 15.7 | 17 | 9.35 |
 | x_in.xn3_in | 6.45 | 15.7 | 17 | 9.33 |
-| x_int1.xn3_out | 6.34 | 15.6 | 16.8 | 9.16 |
+| x_int1.xn3_out | 6.35 | 15.6 | 16.8 | 9.16 |
 | x_int1.xn3_in | 6.34 | 15.6 | 16.8 | 9.14 |
 | x_int2.xn3_out | 2.89 | 12.4 | 12.8 | 5.29 |
 | x_int2.xn3_in | 2.89 | 12.4 | 12.8 | 5.27 |
@@ -190,7 +190,7 @@ Integrated from 10 Hz to the cutoff of 10.24 kHz, where the sweep ends. The tota
 | x_int2.xp2_out | 2.22 | 5.79 | 6.2 | 1.24 |
 | x_damp.xp1_out | 2.23 | 5.78 | 6.19 | 1.24 |
 | x_damp.xp2_out | 2.18 | 5.74 | 6.14 | 1.22 |
-| x_int2.xp1_out | 2.19 | 5.73 | 6.14 | 1.22 |
+| x_int2.xp1_out | 2.19 | 5.74 | 6.14 | 1.22 |
 | x_buf.xm1 | 5.36 | 1.71 | 5.63 | 1.02 |
 | x_buf.xm2 | 5.28 | 1.69 | 5.54 | 0.99 |
 | x_int2.xm1 | 4.68 | 2.86 | 5.48 | 0.97 |
@@ -201,7 +201,7 @@ Integrated from 10 Hz to the cutoff of 10.24 kHz, where the sweep ends. The tota
 | x_in.xp2_x | 1.82 | 2.17 | 2.83 | 0.26 |
 | x_int1.xp1_x | 1.82 | 2.16 | 2.83 | 0.26 |
 | x_int1.xp2_x | 1.79 | 2.16 | 2.8 | 0.25 |
-| 330 others | | | 10.1 | 3.30 |
+| 353 others | | | 10.1 | 3.30 |
 
 ## ss_hot (ss, 1.62 V, 85 C, res and cap high), 1 MHz setting (high range, fine code 54)
 
@@ -212,10 +212,10 @@ Integrated from 10.18 Hz to the cutoff of 754.4 kHz, where the sweep ends. The t
 | x_in | 57.2 | 53.2 | 78.2 | 30.98 |
 | x_int1 | 57.1 | 53.1 | 78 | 30.85 |
 | x_int2 | 22.2 | 41.4 | 47 | 11.19 |
-| x_damp | 22.1 | 41.3 | 46.9 | 11.15 |
+| x_damp | 22.1 | 41.3 | 46.9 | 11.16 |
 | x_bias | 13.1 | 40.2 | 42.3 | 9.06 |
 | x_buf | 14.4 | 26.9 | 30.5 | 4.72 |
-| x_vcm | 0 | 16.5 | 16.5 | 1.38 |
+| x_vcm | 0.00853 | 16.5 | 16.5 | 1.38 |
 | bench | 0 | 11.5 | 11.5 | 0.67 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
@@ -235,11 +235,11 @@ Integrated from 10.18 Hz to the cutoff of 754.4 kHz, where the sweep ends. The t
 | x_in.xm2 | 20 | 12.8 | 23.7 | 2.86 |
 | x_buf.xm1 | 8.85 | 17.6 | 19.7 | 1.97 |
 | x_buf.xm2 | 8.8 | 17.5 | 19.6 | 1.94 |
-| x_in.xp2_out | 10.7 | 14.4 | 17.9 | 1.62 |
+| x_in.xp2_out | 10.7 | 14.4 | 17.9 | 1.63 |
 | x_int1.xp2_out | 10.7 | 14.3 | 17.9 | 1.62 |
 | x_int1.xp1_out | 10.6 | 14.4 | 17.8 | 1.61 |
 | x_in.xp1_out | 10.5 | 14.3 | 17.8 | 1.61 |
-| x_int1.xp1_in | 10.5 | 14.2 | 17.7 | 1.59 |
+| x_int1.xp1_in | 10.5 | 14.3 | 17.7 | 1.59 |
 | x_in.xp2_in | 10.5 | 14.3 | 17.7 | 1.59 |
 | x_in.xp1_in | 10.5 | 14.2 | 17.7 | 1.58 |
 | x_int1.xp2_in | 10.5 | 14.2 | 17.7 | 1.58 |
@@ -247,14 +247,14 @@ Integrated from 10.18 Hz to the cutoff of 754.4 kHz, where the sweep ends. The t
 | x_bias.xnref | 3.03 | 16.7 | 16.9 | 1.46 |
 | x_bias.xpd | 1.4 | 15.7 | 15.8 | 1.26 |
 | x_int2.xm1 | 8.33 | 10.6 | 13.5 | 0.93 |
-| x_damp.xm1 | 8.22 | 10.5 | 13.3 | 0.90 |
+| x_damp.xm1 | 8.23 | 10.5 | 13.3 | 0.90 |
 | x_damp.xm2 | 8.17 | 10.5 | 13.3 | 0.90 |
 | x_int2.xm2 | 8.07 | 10.4 | 13.1 | 0.88 |
-| 330 others | | | 52.7 | 14.07 |
+| 353 others | | | 52.7 | 14.07 |
 
 ## ss_hot (ss, 1.62 V, 85 C, res and cap high), 10 kHz setting (low range, fine code 9)
 
-Integrated from 10.23 Hz to the cutoff of 7.76 kHz, where the sweep ends. The total is 57.6 uV rms, and flicker is 31.1 % of its power.
+Integrated from 10.23 Hz to the cutoff of 7.759 kHz, where the sweep ends. The total is 57.6 uV rms, and flicker is 31.1 % of its power.
 
 | Block | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
@@ -263,9 +263,9 @@ Integrated from 10.23 Hz to the cutoff of 7.76 kHz, where the sweep ends. The to
 | x_int2 | 8.7 | 20.9 | 22.6 | 15.41 |
 | x_damp | 8.66 | 20.7 | 22.5 | 15.18 |
 | x_buf | 8.79 | 2.68 | 9.19 | 2.55 |
-| x_vcm | 0 | 4.42 | 4.42 | 0.59 |
+| x_vcm | 0.0074 | 4.42 | 4.42 | 0.59 |
 | bench | 0 | 1.15 | 1.15 | 0.04 |
-| x_bias | 0.572 | 0.677 | 0.886 | 0.02 |
+| x_bias | 0.572 | 0.677 | 0.887 | 0.02 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
@@ -299,7 +299,7 @@ Integrated from 10.23 Hz to the cutoff of 7.76 kHz, where the sweep ends. The to
 | x_int1.xp1_x | 1.89 | 2.52 | 3.15 | 0.30 |
 | x_buf.xm4 | 3.08 | 0.65 | 3.15 | 0.30 |
 | x_int1.xp2_x | 1.84 | 2.51 | 3.11 | 0.29 |
-| 330 others | | | 10.8 | 3.52 |
+| 353 others | | | 10.8 | 3.52 |
 
 ## ff_cold (ff, 1.98 V, -40 C, res and cap low), 1 MHz setting (high range, fine code 54)
 
@@ -313,7 +313,7 @@ Integrated from 10.18 Hz to the cutoff of 1438 kHz, where the sweep ends. The to
 | x_int2 | 21.6 | 37.9 | 43.6 | 11.01 |
 | x_damp | 21.5 | 37.9 | 43.5 | 10.97 |
 | x_buf | 13.8 | 23.9 | 27.6 | 4.42 |
-| x_vcm | 0 | 15.1 | 15.1 | 1.31 |
+| x_vcm | 0.00662 | 15.1 | 15.1 | 1.31 |
 | bench | 0 | 13.1 | 13.1 | 0.99 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
@@ -326,7 +326,7 @@ Integrated from 10.18 Hz to the cutoff of 1438 kHz, where the sweep ends. The to
 | x_in.xm1 | 20.8 | 12.9 | 24.5 | 3.48 |
 | x_int1.xm1 | 20.5 | 12.4 | 24 | 3.32 |
 | x_int1.xm2 | 20.1 | 12 | 23.4 | 3.16 |
-| x_in.xm2 | 19.6 | 11.4 | 22.7 | 2.97 |
+| x_in.xm2 | 19.6 | 11.4 | 22.7 | 2.98 |
 | x_int2.xn3_out | 11.8 | 19.3 | 22.6 | 2.96 |
 | x_int2.xn3_in | 11.8 | 19.3 | 22.6 | 2.95 |
 | x_damp.xn3_out | 11.7 | 19.3 | 22.6 | 2.94 |
@@ -347,8 +347,8 @@ Integrated from 10.18 Hz to the cutoff of 1438 kHz, where the sweep ends. The to
 | rsrc | 0 | 13.1 | 13.1 | 0.99 |
 | x_int2.xm1 | 8.45 | 9.8 | 12.9 | 0.97 |
 | x_damp.xm2 | 8.28 | 9.67 | 12.7 | 0.94 |
-| x_damp.xm1 | 8.29 | 9.58 | 12.7 | 0.93 |
-| 330 others | | | 48.5 | 13.63 |
+| x_damp.xm1 | 8.29 | 9.59 | 12.7 | 0.93 |
+| 353 others | | | 48.5 | 13.63 |
 
 ## ff_cold (ff, 1.98 V, -40 C, res and cap low), 10 kHz setting (low range, fine code 9)
 
@@ -361,7 +361,7 @@ Integrated from 10.17 Hz to the cutoff of 14.04 kHz, where the sweep ends. The t
 | x_int2 | 8.23 | 19.2 | 20.9 | 15.30 |
 | x_damp | 8.19 | 19 | 20.7 | 15.09 |
 | x_buf | 8.32 | 2.31 | 8.64 | 2.62 |
-| x_vcm | 0 | 4.09 | 4.09 | 0.59 |
+| x_vcm | 0.00579 | 4.09 | 4.09 | 0.59 |
 | bench | 0 | 1.26 | 1.26 | 0.06 |
 | x_bias | 0.526 | 0.639 | 0.828 | 0.02 |
 
@@ -397,4 +397,4 @@ Integrated from 10.17 Hz to the cutoff of 14.04 kHz, where the sweep ends. The t
 | x_in.xp2_x | 1.76 | 1.93 | 2.61 | 0.24 |
 | x_int1.xp1_x | 1.76 | 1.92 | 2.61 | 0.24 |
 | x_int1.xp2_x | 1.73 | 1.91 | 2.57 | 0.23 |
-| 330 others | | | 9.32 | 3.06 |
+| 353 others | | | 9.33 | 3.06 |

@@ -9,12 +9,14 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 
 ## ss_cold (ss, 1.62 V, -40 C, res and cap high)
 
-86 devices in x_buf, x_int2. No analog device has a negative margin.
+92 devices in x_buf, x_int2. No analog device has a negative margin.
 
 | Device | Type | id (uA) | vgs (mV) | vds (mV) | vdsat (mV) | vth (mV) | Margin (mV) | Status |
 |---|---|---|---|---|---|---|---|---|
 | x_int2.xirng_p | p | 1.279e-08 | 0 | 1620 | 34 | 789 | 1540 | bit inverter, off |
 | x_int2.xirng_n | n | 1.885e-06 | 1620 | 0 | 304 | 856 | -304 | bit inverter |
+| x_int2.xipd_p | p | 1.62e-06 | 1620 | 0 | 522 | 935 | -522 | bit inverter |
+| x_int2.xipd_n | n | 5.565e-12 | 0 | 1620 | 34 | 853 | 1540 | bit inverter, off |
 | x_int2.xim0_p | p | 1.279e-08 | 0 | 1620 | 34 | 789 | 1540 | bit inverter, off |
 | x_int2.xim0_n | n | 1.885e-06 | 1620 | 0 | 304 | 856 | -304 | bit inverter |
 | x_int2.xim1_p | p | 1.62e-06 | 1620 | 0 | 522 | 935 | -522 | bit inverter |
@@ -47,67 +49,73 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xsm6_off | n | 1.304e-12 | 1620 | 0 | 304 | 856 | -304 | switch |
 | x_int2.xsm7_n | n | 1.225e-06 | 1008 | 0 | 84 | 961 | -84 | switch |
 | x_int2.xsm7_off | n | 1.365e-12 | 0 | 612 | 34 | 855 | 532 | switch, off |
-| x_int2.xta0 | n | 0.1668 | 612 | 224 | 41 | 679 | 144 | saturated |
-| x_int2.xta1 | n | 1.657e-10 | 0 | 225 | 34 | 679 | 144 | off |
-| x_int2.xta2 | n | 0.6671 | 612 | 224 | 41 | 679 | 144 | saturated |
-| x_int2.xta3 | n | 6.627e-10 | 0 | 225 | 34 | 679 | 144 | off |
+| x_int2.xta0 | n | 0.1667 | 612 | 224 | 41 | 679 | 144 | saturated |
+| x_int2.xta1 | n | 1.656e-10 | 0 | 224 | 34 | 679 | 144 | off |
+| x_int2.xta2 | n | 0.6669 | 612 | 224 | 41 | 679 | 144 | saturated |
+| x_int2.xta3 | n | 6.626e-10 | 0 | 224 | 34 | 679 | 144 | off |
 | x_int2.xta4 | n | 2.668 | 612 | 224 | 41 | 679 | 144 | saturated |
-| x_int2.xta5 | n | 2.651e-09 | 0 | 225 | 34 | 679 | 144 | off |
-| x_int2.xta6 | n | 5.302e-09 | 0 | 225 | 34 | 679 | 144 | off |
-| x_int2.xta7 | n | 21.35 | 612 | 224 | 41 | 679 | 144 | saturated |
-| x_int2.xtb0 | n | 0.1668 | 612 | 224 | 41 | 679 | 144 | saturated |
-| x_int2.xtb1 | n | 1.657e-10 | 0 | 225 | 34 | 679 | 144 | off |
-| x_int2.xtb2 | n | 0.6671 | 612 | 224 | 41 | 679 | 144 | saturated |
-| x_int2.xtb3 | n | 6.627e-10 | 0 | 225 | 34 | 679 | 144 | off |
+| x_int2.xta5 | n | 2.65e-09 | 0 | 224 | 34 | 679 | 144 | off |
+| x_int2.xta6 | n | 5.301e-09 | 0 | 224 | 34 | 679 | 144 | off |
+| x_int2.xta7 | n | 21.34 | 612 | 224 | 41 | 679 | 144 | saturated |
+| x_int2.xtb0 | n | 0.1667 | 612 | 224 | 41 | 679 | 144 | saturated |
+| x_int2.xtb1 | n | 1.656e-10 | 0 | 224 | 34 | 679 | 144 | off |
+| x_int2.xtb2 | n | 0.6669 | 612 | 224 | 41 | 679 | 144 | saturated |
+| x_int2.xtb3 | n | 6.626e-10 | 0 | 224 | 34 | 679 | 144 | off |
 | x_int2.xtb4 | n | 2.668 | 612 | 224 | 41 | 679 | 144 | saturated |
-| x_int2.xtb5 | n | 2.651e-09 | 0 | 225 | 34 | 679 | 144 | off |
-| x_int2.xtb6 | n | 5.302e-09 | 0 | 225 | 34 | 679 | 144 | off |
-| x_int2.xtb7 | n | 21.35 | 612 | 224 | 41 | 679 | 144 | saturated |
-| x_int2.xm1 | n | 24.85 | 877 | 764 | 186 | 675 | 578 | saturated |
-| x_int2.xm2 | n | 24.85 | 877 | 764 | 186 | 675 | 578 | saturated |
-| x_int2.xmd1 | n | 0.001028 | 877 | 0 | 186 | 675 | -186 | triode degeneration |
-| x_int2.xmd2 | n | 0.001025 | 877 | 0 | 186 | 675 | -186 | triode degeneration |
-| x_int2.xsr1_n | n | 2.287e-15 | -1620 | -1296 | 34 | 847 | 1216 | switch |
+| x_int2.xtb5 | n | 2.65e-09 | 0 | 224 | 34 | 679 | 144 | off |
+| x_int2.xtb6 | n | 5.301e-09 | 0 | 224 | 34 | 679 | 144 | off |
+| x_int2.xtb7 | n | 21.34 | 612 | 224 | 41 | 679 | 144 | saturated |
+| x_int2.xm1 | n | 24.84 | 877 | 765 | 186 | 675 | 579 | saturated |
+| x_int2.xm2 | n | 24.84 | 877 | 765 | 186 | 675 | 579 | saturated |
+| x_int2.xmd1 | n | 0.001032 | 877 | 0 | 186 | 675 | -186 | triode degeneration |
+| x_int2.xmd2 | n | 0.001029 | 877 | 0 | 186 | 675 | -186 | triode degeneration |
+| x_int2.xsr1_n | n | 2.286e-15 | -1620 | -1296 | 34 | 847 | 1216 | switch |
 | x_int2.xsr1_p | p | 3.615e-09 | 0 | 1296 | 34 | 880 | 1216 | switch, off |
 | x_int2.xsr1_off | p | 1.624e-06 | 1620 | 0 | 522 | 935 | -522 | switch |
-| x_int2.xsr2_n | n | 2.287e-15 | -1620 | -1296 | 34 | 847 | 1216 | switch |
-| x_int2.xsr2_p | p | 3.615e-09 | 0 | 1296 | 34 | 880 | 1216 | switch, off |
+| x_int2.xsr2_n | n | 2.285e-15 | -1620 | -1296 | 34 | 847 | 1216 | switch |
+| x_int2.xsr2_p | p | 3.614e-09 | 0 | 1296 | 34 | 880 | 1216 | switch, off |
 | x_int2.xsr2_off | p | 1.624e-06 | 1620 | 0 | 522 | 935 | -522 | switch |
-| x_int2.xp1_in | p | 24.85 | 1296 | 631 | 155 | 1145 | 476 | saturated |
+| x_int2.xp1_in | p | 24.84 | 1296 | 631 | 155 | 1145 | 476 | saturated |
 | x_int2.xp1_x | p | 1.773e-16 | 0 | 631 | 32 | 1145 | 551 | off |
-| x_int2.xp1_out | p | 24.77 | 1296 | 517 | 155 | 1145 | 362 | saturated |
+| x_int2.xp1_out | p | 24.77 | 1296 | 518 | 155 | 1145 | 363 | saturated |
 | x_int2.xf1 | n | 2.749 | 665 | 1296 | 39 | 738 | 1216 | saturated |
 | x_int2.xf1_sink | n | 2.749 | 612 | 324 | 41 | 679 | 244 | saturated |
-| x_int2.xp2_in | p | 24.85 | 1296 | 631 | 155 | 1145 | 476 | saturated |
+| x_int2.xp2_in | p | 24.84 | 1296 | 631 | 155 | 1145 | 476 | saturated |
 | x_int2.xp2_x | p | 1.773e-16 | 0 | 631 | 32 | 1145 | 551 | off |
 | x_int2.xp2_out | p | 24.67 | 1296 | 413 | 155 | 1145 | 259 | saturated |
 | x_int2.xf2 | n | 2.749 | 665 | 1296 | 39 | 738 | 1216 | saturated |
 | x_int2.xf2_sink | n | 2.749 | 612 | 324 | 41 | 679 | 244 | saturated |
 | x_int2.xn3_c | n | 24.67 | 606 | 606 | 34 | 702 | 525 | saturated |
 | x_int2.xn3_in | n | 24.67 | 601 | 601 | 39 | 663 | 520 | saturated |
-| x_int2.xn3_oc | n | 24.67 | 606 | 503 | 34 | 701 | 423 | saturated |
-| x_int2.xn3_out | n | 24.67 | 601 | 600 | 39 | 663 | 520 | saturated |
+| x_int2.xn3_oc | n | 24.66 | 606 | 502 | 34 | 701 | 422 | saturated |
+| x_int2.xn3_out | n | 24.66 | 601 | 600 | 39 | 663 | 520 | saturated |
+| x_int2.xpu1 | p | 4.615e-09 | 0 | 1296 | 34 | 818 | 1216 | off |
+| x_int2.xpu2 | p | 4.615e-09 | 0 | 1296 | 34 | 818 | 1216 | off |
+| x_int2.xpd3 | n | 1.337e-12 | 0 | 601 | 34 | 855 | 520 | off |
 | x_buf.xmb | n | 4.985 | 697 | 697 | 80 | 636 | 617 | saturated |
-| x_buf.xmt | n | 9.618 | 697 | 384 | 80 | 636 | 304 | saturated |
+| x_buf.xmt | n | 9.617 | 697 | 383 | 80 | 636 | 303 | saturated |
 | x_buf.xmsf | n | 4.575 | 697 | 147 | 80 | 636 | 66 | saturated |
 | x_buf.xmpb | n | 4.744 | 697 | 289 | 80 | 636 | 209 | saturated |
-| x_buf.xm1 | n | 4.809 | 719 | 495 | 58 | 707 | 415 | saturated |
-| x_buf.xm2 | n | 4.809 | 719 | 486 | 58 | 707 | 405 | saturated |
-| x_buf.xm3 | p | 4.809 | 1473 | 740 | 287 | 1150 | 453 | saturated |
+| x_buf.xm1 | n | 4.808 | 719 | 496 | 58 | 707 | 415 | saturated |
+| x_buf.xm2 | n | 4.809 | 719 | 486 | 58 | 707 | 406 | saturated |
+| x_buf.xm3 | p | 4.808 | 1473 | 740 | 287 | 1150 | 453 | saturated |
 | x_buf.xm4 | p | 4.809 | 1473 | 750 | 287 | 1150 | 462 | saturated |
 | x_buf.xmf | n | 4.575 | 732 | 1473 | 55 | 738 | 1393 | saturated |
 | x_buf.xm6 | n | 46.22 | 869 | 1101 | 142 | 708 | 959 | saturated |
 | x_buf.xm8 | p | 4.744 | 1330 | 1330 | 221 | 1106 | 1108 | saturated |
-| x_buf.xm7 | p | 46.22 | 1330 | 516 | 221 | 1106 | 295 | saturated |
+| x_buf.xm7 | p | 46.22 | 1330 | 517 | 221 | 1106 | 296 | saturated |
+| x_buf.xpdb | n | 9.223e-12 | 0 | 697 | 33 | 842 | 617 | off |
 
 ## tt (tt, 1.8 V, 27 C)
 
-86 devices in x_buf, x_int2. No analog device has a negative margin.
+92 devices in x_buf, x_int2. No analog device has a negative margin.
 
 | Device | Type | id (uA) | vgs (mV) | vds (mV) | vdsat (mV) | vth (mV) | Margin (mV) | Status |
 |---|---|---|---|---|---|---|---|---|
 | x_int2.xirng_p | p | 0.0003168 | 0 | 1800 | 45 | 510 | 1697 | bit inverter, off |
 | x_int2.xirng_n | n | 0.0003199 | 1800 | 0 | 408 | 768 | -408 | bit inverter |
+| x_int2.xipd_p | p | 1.869e-06 | 1800 | 0 | 732 | 739 | -732 | bit inverter |
+| x_int2.xipd_n | n | 6.804e-08 | 0 | 1800 | 43 | 768 | 1697 | bit inverter, off |
 | x_int2.xim0_p | p | 0.0003168 | 0 | 1800 | 45 | 510 | 1697 | bit inverter, off |
 | x_int2.xim0_n | n | 0.0003199 | 1800 | 0 | 408 | 768 | -408 | bit inverter |
 | x_int2.xim1_p | p | 1.869e-06 | 1800 | 0 | 732 | 739 | -732 | bit inverter |
@@ -140,35 +148,35 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xsm6_off | n | 1.549e-08 | 1800 | 0 | 408 | 768 | -408 | switch |
 | x_int2.xsm7_n | n | 1.098e-06 | 1259 | 0 | 253 | 861 | -253 | switch |
 | x_int2.xsm7_off | n | 1.55e-08 | 0 | 541 | 43 | 768 | 437 | switch, off |
-| x_int2.xta0 | n | 0.1821 | 541 | 340 | 53 | 605 | 237 | saturated |
-| x_int2.xta1 | n | 1.435e-07 | 0 | 340 | 43 | 605 | 237 | off |
-| x_int2.xta2 | n | 0.7284 | 541 | 340 | 53 | 605 | 237 | saturated |
-| x_int2.xta3 | n | 5.739e-07 | 0 | 340 | 43 | 605 | 237 | off |
-| x_int2.xta4 | n | 2.914 | 541 | 340 | 53 | 605 | 237 | saturated |
-| x_int2.xta5 | n | 2.295e-06 | 0 | 340 | 43 | 605 | 237 | off |
-| x_int2.xta6 | n | 4.591e-06 | 0 | 340 | 43 | 605 | 237 | off |
-| x_int2.xta7 | n | 23.31 | 541 | 340 | 53 | 605 | 237 | saturated |
-| x_int2.xtb0 | n | 0.1821 | 541 | 340 | 53 | 605 | 237 | saturated |
-| x_int2.xtb1 | n | 1.435e-07 | 0 | 340 | 43 | 605 | 237 | off |
-| x_int2.xtb2 | n | 0.7284 | 541 | 340 | 53 | 605 | 237 | saturated |
-| x_int2.xtb3 | n | 5.739e-07 | 0 | 340 | 43 | 605 | 237 | off |
-| x_int2.xtb4 | n | 2.914 | 541 | 340 | 53 | 605 | 237 | saturated |
+| x_int2.xta0 | n | 0.1821 | 541 | 340 | 53 | 605 | 236 | saturated |
+| x_int2.xta1 | n | 1.434e-07 | 0 | 340 | 43 | 605 | 236 | off |
+| x_int2.xta2 | n | 0.7283 | 541 | 340 | 53 | 605 | 236 | saturated |
+| x_int2.xta3 | n | 5.738e-07 | 0 | 340 | 43 | 605 | 236 | off |
+| x_int2.xta4 | n | 2.913 | 541 | 340 | 53 | 605 | 236 | saturated |
+| x_int2.xta5 | n | 2.295e-06 | 0 | 340 | 43 | 605 | 236 | off |
+| x_int2.xta6 | n | 4.59e-06 | 0 | 340 | 43 | 605 | 236 | off |
+| x_int2.xta7 | n | 23.31 | 541 | 340 | 53 | 605 | 236 | saturated |
+| x_int2.xtb0 | n | 0.1821 | 541 | 340 | 53 | 605 | 236 | saturated |
+| x_int2.xtb1 | n | 1.434e-07 | 0 | 340 | 43 | 605 | 237 | off |
+| x_int2.xtb2 | n | 0.7283 | 541 | 340 | 53 | 605 | 236 | saturated |
+| x_int2.xtb3 | n | 5.738e-07 | 0 | 340 | 43 | 605 | 237 | off |
+| x_int2.xtb4 | n | 2.913 | 541 | 340 | 53 | 605 | 236 | saturated |
 | x_int2.xtb5 | n | 2.295e-06 | 0 | 340 | 43 | 605 | 237 | off |
-| x_int2.xtb6 | n | 4.591e-06 | 0 | 340 | 43 | 605 | 237 | off |
-| x_int2.xtb7 | n | 23.31 | 541 | 340 | 53 | 605 | 237 | saturated |
+| x_int2.xtb6 | n | 4.59e-06 | 0 | 340 | 43 | 605 | 237 | off |
+| x_int2.xtb7 | n | 23.31 | 541 | 340 | 53 | 605 | 236 | saturated |
 | x_int2.xm1 | n | 27.13 | 883 | 904 | 244 | 618 | 660 | saturated |
 | x_int2.xm2 | n | 27.13 | 883 | 904 | 244 | 618 | 660 | saturated |
-| x_int2.xmd1 | n | 0.001316 | 883 | 0 | 244 | 618 | -244 | triode degeneration |
-| x_int2.xmd2 | n | 0.00132 | 884 | 0 | 244 | 618 | -244 | triode degeneration |
-| x_int2.xsr1_n | n | 2.068e-14 | -1800 | -1206 | 45 | 803 | 1102 | switch |
+| x_int2.xmd1 | n | 0.001308 | 883 | 0 | 244 | 618 | -244 | triode degeneration |
+| x_int2.xmd2 | n | 0.001312 | 883 | 0 | 244 | 618 | -244 | triode degeneration |
+| x_int2.xsr1_n | n | 2.067e-14 | -1800 | -1206 | 45 | 803 | 1102 | switch |
 | x_int2.xsr1_p | p | 0.0001925 | 0 | 1206 | 43 | 650 | 1102 | switch, off |
 | x_int2.xsr1_off | p | 0.0001943 | 1800 | 0 | 732 | 739 | -732 | switch |
-| x_int2.xsr2_n | n | 2.069e-14 | -1800 | -1206 | 45 | 803 | 1102 | switch |
+| x_int2.xsr2_n | n | 2.068e-14 | -1800 | -1206 | 45 | 803 | 1102 | switch |
 | x_int2.xsr2_p | p | 0.0001925 | 0 | 1206 | 43 | 650 | 1102 | switch, off |
 | x_int2.xsr2_off | p | 0.0001943 | 1800 | 0 | 732 | 739 | -732 | switch |
 | x_int2.xp1_in | p | 27.13 | 1206 | 555 | 184 | 1030 | 371 | saturated |
 | x_int2.xp1_x | p | 2.691e-11 | 0 | 555 | 41 | 1030 | 452 | off |
-| x_int2.xp1_out | p | 27.15 | 1206 | 577 | 184 | 1030 | 393 | saturated |
+| x_int2.xp1_out | p | 27.15 | 1206 | 578 | 184 | 1030 | 394 | saturated |
 | x_int2.xf1 | n | 3.063 | 650 | 1206 | 52 | 718 | 1102 | saturated |
 | x_int2.xf1_sink | n | 3.063 | 541 | 594 | 53 | 605 | 491 | saturated |
 | x_int2.xp2_in | p | 27.13 | 1206 | 555 | 184 | 1030 | 371 | saturated |
@@ -178,29 +186,35 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xf2_sink | n | 3.063 | 541 | 594 | 53 | 605 | 491 | saturated |
 | x_int2.xn3_c | n | 27.26 | 533 | 533 | 45 | 624 | 429 | saturated |
 | x_int2.xn3_in | n | 27.26 | 534 | 534 | 50 | 587 | 430 | saturated |
-| x_int2.xn3_oc | n | 27.26 | 531 | 687 | 45 | 624 | 584 | saturated |
+| x_int2.xn3_oc | n | 27.26 | 531 | 687 | 45 | 624 | 583 | saturated |
 | x_int2.xn3_out | n | 27.26 | 534 | 535 | 50 | 587 | 432 | saturated |
+| x_int2.xpu1 | p | 7.608e-05 | 0 | 1206 | 45 | 586 | 1102 | off |
+| x_int2.xpu2 | p | 7.608e-05 | 0 | 1206 | 45 | 586 | 1102 | off |
+| x_int2.xpd3 | n | 1.532e-08 | 0 | 534 | 43 | 768 | 430 | off |
 | x_buf.xmb | n | 4.997 | 642 | 642 | 102 | 549 | 538 | saturated |
-| x_buf.xmt | n | 9.892 | 642 | 532 | 102 | 549 | 429 | saturated |
+| x_buf.xmt | n | 9.892 | 642 | 532 | 102 | 549 | 428 | saturated |
 | x_buf.xmsf | n | 4.876 | 642 | 396 | 102 | 549 | 293 | saturated |
 | x_buf.xmpb | n | 4.96 | 642 | 560 | 102 | 549 | 457 | saturated |
-| x_buf.xm1 | n | 4.939 | 689 | 583 | 75 | 658 | 480 | saturated |
-| x_buf.xm2 | n | 4.954 | 690 | 302 | 75 | 658 | 198 | saturated |
+| x_buf.xm1 | n | 4.939 | 689 | 584 | 75 | 657 | 480 | saturated |
+| x_buf.xm2 | n | 4.953 | 690 | 302 | 75 | 657 | 199 | saturated |
 | x_buf.xm3 | p | 4.939 | 1404 | 684 | 330 | 1039 | 353 | saturated |
-| x_buf.xm4 | p | 4.954 | 1404 | 965 | 330 | 1039 | 635 | saturated |
+| x_buf.xm4 | p | 4.953 | 1404 | 965 | 330 | 1039 | 635 | saturated |
 | x_buf.xmf | n | 4.876 | 720 | 1404 | 72 | 711 | 1300 | saturated |
 | x_buf.xm6 | n | 48.57 | 834 | 1219 | 181 | 629 | 1038 | saturated |
 | x_buf.xm8 | p | 4.96 | 1239 | 1238 | 251 | 990 | 987 | saturated |
 | x_buf.xm7 | p | 48.54 | 1239 | 578 | 251 | 990 | 327 | saturated |
+| x_buf.xpdb | n | 6.556e-08 | 0 | 642 | 43 | 769 | 538 | off |
 
 ## ss_hot (ss, 1.62 V, 85 C, res and cap high)
 
-86 devices in x_buf, x_int2. No analog device has a negative margin.
+92 devices in x_buf, x_int2. No analog device has a negative margin.
 
 | Device | Type | id (uA) | vgs (mV) | vds (mV) | vdsat (mV) | vth (mV) | Margin (mV) | Status |
 |---|---|---|---|---|---|---|---|---|
 | x_int2.xirng_p | p | 0.0008226 | 0 | 1620 | 52 | 509 | 1497 | bit inverter, off |
 | x_int2.xirng_n | n | 0.0008249 | 1620 | 0 | 423 | 759 | -423 | bit inverter |
+| x_int2.xipd_p | p | 2.246e-06 | 1620 | 0 | 712 | 655 | -712 | bit inverter |
+| x_int2.xipd_n | n | 3.075e-07 | 0 | 1620 | 52 | 756 | 1497 | bit inverter, off |
 | x_int2.xim0_p | p | 0.0008226 | 0 | 1620 | 52 | 509 | 1497 | bit inverter, off |
 | x_int2.xim0_n | n | 0.0008249 | 1620 | 0 | 423 | 759 | -423 | bit inverter |
 | x_int2.xim1_p | p | 2.246e-06 | 1620 | 0 | 712 | 655 | -712 | bit inverter |
@@ -233,30 +247,30 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xsm6_off | n | 9.573e-08 | 1620 | 0 | 423 | 759 | -423 | switch |
 | x_int2.xsm7_n | n | 1.764e-06 | 1105 | 0 | 217 | 857 | -217 | switch |
 | x_int2.xsm7_off | n | 9.573e-08 | 0 | 515 | 52 | 758 | 392 | switch, off |
-| x_int2.xta0 | n | 0.1772 | 515 | 235 | 62 | 574 | 111 | saturated |
-| x_int2.xta1 | n | 2.654e-06 | 0 | 235 | 51 | 574 | 111 | off |
-| x_int2.xta2 | n | 0.709 | 515 | 235 | 62 | 574 | 111 | saturated |
-| x_int2.xta3 | n | 1.062e-05 | 0 | 235 | 51 | 574 | 111 | off |
-| x_int2.xta4 | n | 2.836 | 515 | 235 | 62 | 574 | 111 | saturated |
-| x_int2.xta5 | n | 4.246e-05 | 0 | 235 | 51 | 574 | 111 | off |
-| x_int2.xta6 | n | 8.493e-05 | 0 | 235 | 51 | 574 | 111 | off |
-| x_int2.xta7 | n | 22.69 | 515 | 235 | 62 | 574 | 111 | saturated |
-| x_int2.xtb0 | n | 0.1772 | 515 | 235 | 62 | 574 | 111 | saturated |
-| x_int2.xtb1 | n | 2.654e-06 | 0 | 235 | 51 | 574 | 111 | off |
-| x_int2.xtb2 | n | 0.709 | 515 | 235 | 62 | 574 | 111 | saturated |
-| x_int2.xtb3 | n | 1.062e-05 | 0 | 235 | 51 | 574 | 111 | off |
-| x_int2.xtb4 | n | 2.836 | 515 | 235 | 62 | 574 | 111 | saturated |
-| x_int2.xtb5 | n | 4.246e-05 | 0 | 235 | 51 | 574 | 111 | off |
-| x_int2.xtb6 | n | 8.493e-05 | 0 | 235 | 51 | 574 | 111 | off |
-| x_int2.xtb7 | n | 22.69 | 515 | 235 | 62 | 574 | 111 | saturated |
+| x_int2.xta0 | n | 0.1772 | 515 | 234 | 62 | 574 | 111 | saturated |
+| x_int2.xta1 | n | 2.654e-06 | 0 | 234 | 51 | 574 | 111 | off |
+| x_int2.xta2 | n | 0.7089 | 515 | 234 | 62 | 574 | 111 | saturated |
+| x_int2.xta3 | n | 1.061e-05 | 0 | 234 | 51 | 574 | 111 | off |
+| x_int2.xta4 | n | 2.836 | 515 | 234 | 62 | 574 | 111 | saturated |
+| x_int2.xta5 | n | 4.246e-05 | 0 | 234 | 51 | 574 | 111 | off |
+| x_int2.xta6 | n | 8.492e-05 | 0 | 234 | 51 | 574 | 111 | off |
+| x_int2.xta7 | n | 22.68 | 515 | 234 | 62 | 574 | 111 | saturated |
+| x_int2.xtb0 | n | 0.1772 | 515 | 234 | 62 | 574 | 111 | saturated |
+| x_int2.xtb1 | n | 2.654e-06 | 0 | 234 | 51 | 574 | 111 | off |
+| x_int2.xtb2 | n | 0.7089 | 515 | 234 | 62 | 574 | 111 | saturated |
+| x_int2.xtb3 | n | 1.061e-05 | 0 | 234 | 51 | 574 | 111 | off |
+| x_int2.xtb4 | n | 2.836 | 515 | 234 | 62 | 574 | 111 | saturated |
+| x_int2.xtb5 | n | 4.246e-05 | 0 | 234 | 51 | 574 | 111 | off |
+| x_int2.xtb6 | n | 8.492e-05 | 0 | 234 | 51 | 574 | 111 | off |
+| x_int2.xtb7 | n | 22.68 | 515 | 234 | 62 | 574 | 111 | saturated |
 | x_int2.xm1 | n | 26.41 | 867 | 846 | 282 | 551 | 564 | saturated |
 | x_int2.xm2 | n | 26.41 | 867 | 846 | 282 | 551 | 564 | saturated |
-| x_int2.xmd1 | n | 0.001377 | 867 | 0 | 282 | 551 | -282 | triode degeneration |
-| x_int2.xmd2 | n | 0.001412 | 867 | 0 | 282 | 551 | -282 | triode degeneration |
-| x_int2.xsr1_n | n | 4.085e-11 | -1620 | -1139 | 53 | 772 | 1015 | switch |
+| x_int2.xmd1 | n | 0.001364 | 867 | 0 | 282 | 551 | -282 | triode degeneration |
+| x_int2.xmd2 | n | 0.001398 | 867 | 0 | 282 | 551 | -282 | triode degeneration |
+| x_int2.xsr1_n | n | 4.083e-11 | -1620 | -1139 | 53 | 772 | 1015 | switch |
 | x_int2.xsr1_p | p | 0.0008105 | 0 | 1139 | 53 | 625 | 1015 | switch, off |
 | x_int2.xsr1_off | p | 0.0008139 | 1620 | 0 | 712 | 655 | -712 | switch |
-| x_int2.xsr2_n | n | 4.087e-11 | -1620 | -1139 | 53 | 772 | 1015 | switch |
+| x_int2.xsr2_n | n | 4.085e-11 | -1620 | -1139 | 53 | 772 | 1015 | switch |
 | x_int2.xsr2_p | p | 0.0008105 | 0 | 1139 | 53 | 625 | 1015 | switch, off |
 | x_int2.xsr2_off | p | 0.0008139 | 1620 | 0 | 712 | 655 | -712 | switch |
 | x_int2.xp1_in | p | 26.41 | 1139 | 539 | 203 | 951 | 336 | saturated |
@@ -266,34 +280,40 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xf1_sink | n | 2.992 | 515 | 481 | 62 | 574 | 358 | saturated |
 | x_int2.xp2_in | p | 26.41 | 1139 | 539 | 203 | 951 | 336 | saturated |
 | x_int2.xp2_x | p | 1.355e-08 | 0 | 539 | 49 | 951 | 416 | off |
-| x_int2.xp2_out | p | 26.48 | 1139 | 617 | 203 | 951 | 414 | saturated |
+| x_int2.xp2_out | p | 26.47 | 1139 | 617 | 203 | 951 | 414 | saturated |
 | x_int2.xf2 | n | 2.991 | 599 | 1139 | 62 | 662 | 1015 | saturated |
 | x_int2.xf2_sink | n | 2.992 | 515 | 481 | 62 | 574 | 358 | saturated |
-| x_int2.xn3_c | n | 26.48 | 500 | 500 | 53 | 588 | 376 | saturated |
-| x_int2.xn3_in | n | 26.48 | 503 | 503 | 59 | 551 | 380 | saturated |
-| x_int2.xn3_oc | n | 26.48 | 499 | 596 | 53 | 588 | 473 | saturated |
-| x_int2.xn3_out | n | 26.48 | 503 | 504 | 59 | 551 | 380 | saturated |
+| x_int2.xn3_c | n | 26.47 | 500 | 500 | 53 | 588 | 376 | saturated |
+| x_int2.xn3_in | n | 26.47 | 503 | 503 | 59 | 551 | 380 | saturated |
+| x_int2.xn3_oc | n | 26.47 | 499 | 596 | 53 | 588 | 472 | saturated |
+| x_int2.xn3_out | n | 26.47 | 503 | 504 | 59 | 551 | 380 | saturated |
+| x_int2.xpu1 | p | 0.0003775 | 0 | 1139 | 52 | 552 | 1015 | off |
+| x_int2.xpu2 | p | 0.0003775 | 0 | 1139 | 52 | 552 | 1015 | off |
+| x_int2.xpd3 | n | 9.407e-08 | 0 | 503 | 52 | 758 | 380 | off |
 | x_buf.xmb | n | 4.994 | 626 | 626 | 120 | 502 | 503 | saturated |
-| x_buf.xmt | n | 9.83 | 626 | 449 | 120 | 502 | 325 | saturated |
+| x_buf.xmt | n | 9.83 | 626 | 448 | 120 | 502 | 325 | saturated |
 | x_buf.xmsf | n | 4.8 | 626 | 261 | 120 | 502 | 138 | saturated |
 | x_buf.xmpb | n | 4.91 | 626 | 437 | 120 | 502 | 314 | saturated |
-| x_buf.xm1 | n | 4.912 | 651 | 491 | 88 | 599 | 368 | saturated |
-| x_buf.xm2 | n | 4.919 | 651 | 394 | 88 | 599 | 270 | saturated |
-| x_buf.xm3 | p | 4.912 | 1358 | 679 | 363 | 961 | 316 | saturated |
+| x_buf.xm1 | n | 4.911 | 651 | 492 | 88 | 599 | 368 | saturated |
+| x_buf.xm2 | n | 4.919 | 651 | 394 | 88 | 599 | 271 | saturated |
+| x_buf.xm3 | p | 4.911 | 1358 | 679 | 363 | 961 | 316 | saturated |
 | x_buf.xm4 | p | 4.919 | 1358 | 777 | 363 | 961 | 414 | saturated |
 | x_buf.xmf | n | 4.8 | 679 | 1359 | 86 | 650 | 1235 | saturated |
-| x_buf.xm6 | n | 48 | 842 | 1098 | 218 | 593 | 880 | saturated |
+| x_buf.xm6 | n | 48.01 | 842 | 1097 | 218 | 593 | 879 | saturated |
 | x_buf.xm8 | p | 4.91 | 1182 | 1181 | 277 | 913 | 904 | saturated |
-| x_buf.xm7 | p | 47.93 | 1182 | 519 | 277 | 913 | 242 | saturated |
+| x_buf.xm7 | p | 47.93 | 1182 | 520 | 277 | 913 | 243 | saturated |
+| x_buf.xpdb | n | 4.116e-07 | 0 | 626 | 51 | 748 | 503 | off |
 
 ## ff_cold (ff, 1.98 V, -40 C, res and cap low)
 
-86 devices in x_buf, x_int2. No analog device has a negative margin.
+92 devices in x_buf, x_int2. No analog device has a negative margin.
 
 | Device | Type | id (uA) | vgs (mV) | vds (mV) | vdsat (mV) | vth (mV) | Margin (mV) | Status |
 |---|---|---|---|---|---|---|---|---|
 | x_int2.xirng_p | p | 6.481e-05 | 0 | 1980 | 35 | 497 | 1900 | bit inverter, off |
 | x_int2.xirng_n | n | 7.246e-05 | 1980 | 0 | 362 | 801 | -362 | bit inverter |
+| x_int2.xipd_p | p | 1.981e-06 | 1980 | 0 | 599 | 854 | -599 | bit inverter |
+| x_int2.xipd_n | n | 7.601e-10 | 0 | 1980 | 34 | 801 | 1900 | bit inverter, off |
 | x_int2.xim0_p | p | 6.481e-05 | 0 | 1980 | 35 | 497 | 1900 | bit inverter, off |
 | x_int2.xim0_n | n | 7.246e-05 | 1980 | 0 | 362 | 801 | -362 | bit inverter |
 | x_int2.xim1_p | p | 1.981e-06 | 1980 | 0 | 599 | 854 | -599 | bit inverter |
@@ -326,55 +346,59 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xsm6_off | n | 1.092e-10 | 1980 | 0 | 362 | 801 | -362 | switch |
 | x_int2.xsm7_n | n | 1.154e-06 | 1403 | 0 | 244 | 886 | -244 | switch |
 | x_int2.xsm7_off | n | 1.093e-10 | 0 | 577 | 34 | 801 | 497 | switch, off |
-| x_int2.xta0 | n | 0.186 | 577 | 447 | 41 | 644 | 366 | saturated |
-| x_int2.xta1 | n | 7.09e-10 | 0 | 447 | 33 | 644 | 366 | off |
-| x_int2.xta2 | n | 0.7441 | 577 | 447 | 41 | 644 | 366 | saturated |
-| x_int2.xta3 | n | 2.836e-09 | 0 | 447 | 33 | 644 | 366 | off |
-| x_int2.xta4 | n | 2.976 | 577 | 447 | 41 | 644 | 366 | saturated |
-| x_int2.xta5 | n | 1.134e-08 | 0 | 447 | 33 | 644 | 366 | off |
-| x_int2.xta6 | n | 2.269e-08 | 0 | 447 | 33 | 644 | 366 | off |
-| x_int2.xta7 | n | 23.81 | 577 | 447 | 41 | 644 | 366 | saturated |
-| x_int2.xtb0 | n | 0.186 | 577 | 447 | 41 | 644 | 366 | saturated |
-| x_int2.xtb1 | n | 7.09e-10 | 0 | 447 | 33 | 644 | 366 | off |
-| x_int2.xtb2 | n | 0.7441 | 577 | 447 | 41 | 644 | 366 | saturated |
-| x_int2.xtb3 | n | 2.836e-09 | 0 | 447 | 33 | 644 | 366 | off |
-| x_int2.xtb4 | n | 2.976 | 577 | 447 | 41 | 644 | 366 | saturated |
-| x_int2.xtb5 | n | 1.134e-08 | 0 | 447 | 33 | 644 | 366 | off |
-| x_int2.xtb6 | n | 2.269e-08 | 0 | 447 | 33 | 644 | 366 | off |
-| x_int2.xtb7 | n | 23.81 | 577 | 447 | 41 | 644 | 366 | saturated |
-| x_int2.xm1 | n | 27.72 | 900 | 959 | 195 | 691 | 763 | saturated |
-| x_int2.xm2 | n | 27.72 | 900 | 959 | 195 | 691 | 763 | saturated |
-| x_int2.xmd1 | n | 0.001081 | 900 | 0 | 195 | 691 | -195 | triode degeneration |
-| x_int2.xmd2 | n | 0.001087 | 900 | 0 | 195 | 691 | -195 | triode degeneration |
-| x_int2.xsr1_n | n | 1.062e-19 | -1980 | -1281 | 36 | 829 | 1201 | switch |
+| x_int2.xta0 | n | 0.186 | 577 | 446 | 41 | 644 | 366 | saturated |
+| x_int2.xta1 | n | 7.089e-10 | 0 | 446 | 33 | 644 | 366 | off |
+| x_int2.xta2 | n | 0.744 | 577 | 446 | 41 | 644 | 366 | saturated |
+| x_int2.xta3 | n | 2.835e-09 | 0 | 446 | 33 | 644 | 366 | off |
+| x_int2.xta4 | n | 2.976 | 577 | 446 | 41 | 644 | 366 | saturated |
+| x_int2.xta5 | n | 1.134e-08 | 0 | 446 | 33 | 644 | 366 | off |
+| x_int2.xta6 | n | 2.268e-08 | 0 | 446 | 33 | 644 | 366 | off |
+| x_int2.xta7 | n | 23.81 | 577 | 446 | 41 | 644 | 366 | saturated |
+| x_int2.xtb0 | n | 0.186 | 577 | 446 | 41 | 644 | 366 | saturated |
+| x_int2.xtb1 | n | 7.089e-10 | 0 | 446 | 33 | 644 | 366 | off |
+| x_int2.xtb2 | n | 0.744 | 577 | 446 | 41 | 644 | 366 | saturated |
+| x_int2.xtb3 | n | 2.835e-09 | 0 | 446 | 33 | 644 | 366 | off |
+| x_int2.xtb4 | n | 2.976 | 577 | 446 | 41 | 644 | 366 | saturated |
+| x_int2.xtb5 | n | 1.134e-08 | 0 | 446 | 33 | 644 | 366 | off |
+| x_int2.xtb6 | n | 2.268e-08 | 0 | 446 | 33 | 644 | 366 | off |
+| x_int2.xtb7 | n | 23.81 | 577 | 446 | 41 | 644 | 366 | saturated |
+| x_int2.xm1 | n | 27.71 | 899 | 959 | 195 | 691 | 764 | saturated |
+| x_int2.xm2 | n | 27.71 | 899 | 959 | 195 | 691 | 764 | saturated |
+| x_int2.xmd1 | n | 0.001075 | 900 | 0 | 195 | 691 | -195 | triode degeneration |
+| x_int2.xmd2 | n | 0.001081 | 900 | 0 | 195 | 691 | -195 | triode degeneration |
+| x_int2.xsr1_n | n | 1.062e-19 | -1980 | -1281 | 36 | 830 | 1201 | switch |
 | x_int2.xsr1_p | p | 1.684e-05 | 0 | 1281 | 33 | 672 | 1201 | switch, off |
 | x_int2.xsr1_off | p | 1.882e-05 | 1980 | 0 | 599 | 854 | -599 | switch |
 | x_int2.xsr2_n | n | 1.062e-19 | -1980 | -1281 | 36 | 829 | 1201 | switch |
 | x_int2.xsr2_p | p | 1.684e-05 | 0 | 1281 | 33 | 672 | 1201 | switch, off |
 | x_int2.xsr2_off | p | 1.882e-05 | 1980 | 0 | 599 | 854 | -599 | switch |
-| x_int2.xp1_in | p | 27.72 | 1281 | 574 | 160 | 1123 | 414 | saturated |
+| x_int2.xp1_in | p | 27.71 | 1281 | 574 | 160 | 1123 | 414 | saturated |
 | x_int2.xp1_x | p | 4.244e-16 | 0 | 574 | 32 | 1123 | 494 | off |
-| x_int2.xp1_out | p | 27.76 | 1281 | 635 | 160 | 1123 | 475 | saturated |
+| x_int2.xp1_out | p | 27.76 | 1281 | 635 | 160 | 1123 | 476 | saturated |
 | x_int2.xf1 | n | 3.134 | 707 | 1281 | 41 | 778 | 1201 | saturated |
 | x_int2.xf1_sink | n | 3.134 | 577 | 699 | 41 | 644 | 618 | saturated |
-| x_int2.xp2_in | p | 27.72 | 1281 | 574 | 160 | 1123 | 414 | saturated |
+| x_int2.xp2_in | p | 27.71 | 1281 | 574 | 160 | 1123 | 414 | saturated |
 | x_int2.xp2_x | p | 4.244e-16 | 0 | 574 | 32 | 1123 | 494 | off |
 | x_int2.xp2_out | p | 27.88 | 1281 | 831 | 160 | 1123 | 671 | saturated |
 | x_int2.xf2 | n | 3.134 | 707 | 1281 | 41 | 778 | 1201 | saturated |
 | x_int2.xf2_sink | n | 3.134 | 577 | 699 | 41 | 644 | 618 | saturated |
 | x_int2.xn3_c | n | 27.88 | 576 | 576 | 35 | 669 | 495 | saturated |
 | x_int2.xn3_in | n | 27.88 | 573 | 573 | 39 | 632 | 493 | saturated |
-| x_int2.xn3_oc | n | 27.89 | 574 | 770 | 34 | 669 | 690 | saturated |
+| x_int2.xn3_oc | n | 27.89 | 574 | 769 | 34 | 669 | 689 | saturated |
 | x_int2.xn3_out | n | 27.89 | 573 | 575 | 39 | 632 | 495 | saturated |
+| x_int2.xpu1 | p | 4.982e-06 | 0 | 1281 | 35 | 623 | 1201 | off |
+| x_int2.xpu2 | p | 4.982e-06 | 0 | 1281 | 35 | 623 | 1201 | off |
+| x_int2.xpd3 | n | 1.085e-10 | 0 | 573 | 34 | 801 | 493 | off |
 | x_buf.xmb | n | 5 | 666 | 666 | 80 | 605 | 586 | saturated |
-| x_buf.xmt | n | 9.941 | 666 | 610 | 80 | 605 | 530 | saturated |
+| x_buf.xmt | n | 9.94 | 666 | 610 | 80 | 605 | 529 | saturated |
 | x_buf.xmsf | n | 4.924 | 666 | 527 | 80 | 605 | 447 | saturated |
 | x_buf.xmpb | n | 5.005 | 666 | 675 | 80 | 605 | 595 | saturated |
-| x_buf.xm1 | n | 4.96 | 732 | 686 | 59 | 722 | 606 | saturated |
-| x_buf.xm2 | n | 4.98 | 735 | 223 | 60 | 722 | 142 | saturated |
+| x_buf.xm1 | n | 4.96 | 732 | 687 | 59 | 722 | 606 | saturated |
+| x_buf.xm2 | n | 4.98 | 734 | 223 | 60 | 722 | 143 | saturated |
 | x_buf.xm3 | p | 4.96 | 1452 | 683 | 287 | 1130 | 396 | saturated |
 | x_buf.xm4 | p | 4.98 | 1452 | 1146 | 287 | 1130 | 859 | saturated |
 | x_buf.xmf | n | 4.924 | 769 | 1452 | 56 | 776 | 1372 | saturated |
-| x_buf.xm6 | n | 49.44 | 832 | 1341 | 141 | 672 | 1201 | saturated |
+| x_buf.xm6 | n | 49.44 | 832 | 1340 | 141 | 672 | 1200 | saturated |
 | x_buf.xm8 | p | 5.005 | 1304 | 1304 | 220 | 1081 | 1084 | saturated |
-| x_buf.xm7 | p | 49.06 | 1304 | 636 | 220 | 1081 | 416 | saturated |
+| x_buf.xm7 | p | 49.06 | 1304 | 637 | 220 | 1081 | 417 | saturated |
+| x_buf.xpdb | n | 2.439e-09 | 0 | 666 | 33 | 793 | 586 | off |
