@@ -236,3 +236,33 @@ A third review looked at the filter where a trimmed part runs, and at the verifi
      - minor
      - drive scaled from vout against vcm
      - thd vout_vpp 0.199 at every corner
+
+The plan's modes beyond the specification were reviewed next (power-down and a trim finer than a code). Its findings are below with the run or test that covers each one. Figures are from `signoff run signoff/biquad.toml` of the commit named in the README with the extracted ota_prog, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - a trim to the nearest code leaves up to half a step (2.9 % at a 5.75 % step) of the 4 % budget
+     - serious
+     - a signed fraction per range in bits [11:7] of the trim registers scales the law's mantissa by (256 + f) / 256; the trim returns the nearest code and fraction, the fraction read from the ratio table between neighbouring codes
+     - logic_bench 0 failures in 74,197 word checks, the fraction-sign fault gives 3102; tests/test_trim.py and tests/test_law.py
+   * - the trim with a fraction from one measurement at the reference code missed 1.5 % at three corners (-1.71 % for 10 kHz at ss_cold, -1.82 % for 1 MHz at ff_cold), the ratio table's drift over process
+     - serious
+     - a second measurement at the setting of the first step, and a retrim from it (doc/notes/trim_fraction.md)
+     - trim_fine_100k_low, trim_fine_100k_high, trim_fine_10k and trim_fine_1m within 0.23 % at every corner; the first step's errors are printed beside them
+   * - power-down leakage is worst at ff, 1.98 V and 85 C, and the reference current flows through the bias diode unless it is off
+     - minor
+     - reference off in power-down, DAC word forced to zero, vbt to vss, mirror gates off, the buffer's bias off, the vcm string opened
+     - pd_current_ua 2 to 14 nA, pd_current_typ_ua 6 nA, pd_current_hot_ua 0.73 uA (ff_cold at 85 C), wakeup_us 8.7 to 13.1 us; the fault with the vcm switch held on reads 3.0 uA at tt and is caught
+   * - mirror 3's pull-down does not set the power-down current, because mirror 2 feeding it is already off
+     - minor
+     - the pull-down stays for a defined level on a3; the planted circuit fault is the vcm switch instead (doc/notes/power_down.md)
+     - scratch run of the pd bench at ff_cold and 85 C without the pull-down: 0.766 uA, as with it (schematic)
+   * - power-down through the register port not exercised with the circuit
+     - minor
+     - whole_pd bench: biquad_ctrl under d_cosim writes the setting, sets pd and clears it, with a reference that follows pd
+     - pd_register_lines 0 and pd_register_current_ua 28 to 102 nA at every corner

@@ -75,3 +75,13 @@ def test_corner_table_fails_on_a_missing_figure(tmp_path):
             write_log(tmp_path / bench / corner, "code_10k = 8\n")
     with pytest.raises(SystemExit, match="no "):
         table_tool.corners(tmp_path, "a run")
+
+
+def test_bench_figures_take_a_deck_echo_and_the_post_first(tmp_path):
+    folder = tmp_path / "pd" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Circuit: pd\nidd_pd = -6.04e-09\npd_current_ua = 0.00604\nnote = text\n"
+                                    "wakeup_us = 99\n")
+    (folder / "post.log").write_text("wakeup_us = 10.64\n")
+    figures = table_tool.bench_figures(tmp_path, "pd", "tt")
+    assert figures["pd_current_ua"] == 0.00604 and figures["wakeup_us"] == 10.64 and "note" not in figures

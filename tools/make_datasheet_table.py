@@ -67,12 +67,19 @@ def table(values, run_name):
 
 
 def bench_figures(spec_folder, bench, where):
-    """Figures that a bench printed in one run, from its post or command log."""
+    """Figures that a bench printed in one run: its post or command log, and a deck's echo lines in run.log."""
     folder = spec_folder / bench / where
     logs = [folder / name for name in ("post.log", "command.log") if (folder / name).is_file()]
     if not logs:
         raise SystemExit(f"{folder}: no post.log or command.log")
     figures = {}
+    deck = folder / "run.log"
+    if deck.is_file():
+        for match in re.finditer(r"^([A-Za-z_]\w*) = (\S+)$", deck.read_text(), flags=re.MULTILINE):
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                continue
     for line in logs[0].read_text().splitlines():
         name, _, value = line.partition(" = ")
         if value and name.isidentifier():

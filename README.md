@@ -12,19 +12,19 @@ thule-biquad is a digitally programmable second-order gm-C Butterworth lowpass (
 
 | Cell | File | Contents |
 |---|---|---|
-| ota_prog | cells/ota_prog.spice, layout/ota_prog.tcl | Krummenacher pair, level-shifted mirrors 1 and 2, cascoded mirror 3, range switch, mantissa tail DAC on vbt; drawn in Magic from the kit's generators |
+| ota_prog | cells/ota_prog.spice, layout/ota_prog.tcl | Krummenacher pair, level-shifted mirrors 1 and 2, cascoded mirror 3, range switch, mantissa tail DAC on vbt, power-down pull-ups and pull-down; drawn in Magic from the kit's generators |
 | bias | cells/bias.spice | exponent reference of the tail DAC (vbt), shared by the four OTAs, and 5 uA to the buffer, from IREF = 5 uA |
 | vcm_gen | cells/vcm_gen.spice | vcm = 0.68 vdd from res_high_po, MIM decoupled |
 | buffer | cells/buffer.spice | two-stage Miller buffer, level-shifted load, NMOS second stage |
 | biquad_core | cells/biquad_core.spice | the filter, included by the decks |
-| biquad_ctrl | rtl/biquad_ctrl.sv | control registers, trim adders, fine law |
+| biquad_ctrl | rtl/biquad_ctrl.sv | control registers, trim adders, fine law, trim fraction, power-down bit |
 | model | model/ota.va, model/buffer.va, model/biquad.spice | Verilog-A transconductor and buffer, and the filter built from them, with parameters fitted per code and corner from ota_prog and the buffer alone |
 
 The datasheet is doc/datasheet.md.
 
 ## Results
 
-ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The table and the paragraphs after it are from the `.ci/run` of commit ce3c182 on a fresh clone (four corners, 20 mismatch samples at tt; 1665 s on 8 cores). Its verdicts were SIGNOFF OPEN for signoff/biquad.toml, open only on the two rows at the trimmed codes below, and SIGNOFF PASS for signoff/ota_prog.toml. signoff/pending lists those two rows and the tool row on LVS. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The table and the paragraphs after it are from the `.ci/run` of commit 0463984 on a fresh clone (four corners, 20 mismatch samples at tt; 1801 s on 8 cores). Its verdicts were SIGNOFF OPEN for signoff/biquad.toml, open only on the two rows at the trimmed codes below, and SIGNOFF PASS for signoff/ota_prog.toml. signoff/pending lists those two rows and the tool row on LVS. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|
@@ -32,27 +32,34 @@ ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes fro
 | gain at 5 MHz, same run (dB) | -27.7 | -28.0 | -25.6 | -29.0 | whole |
 | cutoff of the lowest and highest code (kHz) | 6.51, 1547 | 4.92, 1135 | 8.96, 2293 | 6.27, 1607 | ac |
 | Q at the 1 MHz and 10 kHz settings | 0.697, 0.729 | 0.693, 0.722 | 0.703, 0.737 | 0.702, 0.722 | ac |
-| smallest and largest code step (%) | 4.07, 5.70 | 4.02, 5.73 | 3.60, 5.69 | 4.37, 5.69 | steps |
-| cutoff after trim to 100 kHz, low and high range (%) | +0.90, +0.88 | +1.74, +1.62 | -0.67, -2.00 | -1.46, +0.46 | trim |
-| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | +2.18, +0.25 | +0.03, +2.97 | +3.78, +0.45 | -1.71, +2.29 | trim |
+| smallest and largest code step (%) | 4.05, 5.70 | 4.02, 5.73 | 3.58, 5.69 | 4.36, 5.69 | steps |
+| cutoff after trim to 100 kHz, low and high range (%) | +0.91, +0.92 | +1.74, +1.66 | -0.67, -1.96 | -1.46, +0.48 | trim |
+| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | +2.19, +0.26 | +0.04, +2.99 | +3.79, +0.46 | -1.71, +2.30 | trim |
+| same, trim with a fraction in two steps (%) | -0.23, -0.05 | +0.04, +0.00 | +0.18, +0.08 | +0.03, -0.02 | trim |
+| cutoff after trim with a fraction to 100 kHz, low and high (%) | +0.09, -0.12 | -0.06, -0.21 | -0.02, +0.11 | +0.12, -0.16 | trim |
 | THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -44.5 | -43.6 | -43.8 | -41.9 | thd |
 | dynamic range at the 1 MHz and 10 kHz settings (dB) | 56.5, 52.6 | 57.1, 53.4 | 55.0, 51.3 | 56.5, 52.5 | dr |
 | code the trim returns for 1 MHz | 54 | 61 | 47 | 54 | trimmed |
 | THD there, 200 mVpp at one fifth of cutoff (dBc) | -44.5 | **-38.9** | **-34.2** | -41.7 | trimmed |
-| smallest tail headroom, trimmed and top codes (mV) | 84 | **-43** | 239 | 28 | trimmed |
+| smallest tail headroom, trimmed and top codes (mV) | 84 | **-44** | 238 | 27 | trimmed |
 | dynamic range at the trimmed 1 MHz and 10 kHz codes (dB) | 56.5, 52.6 | 51.7, 53.9 | 53.2, 50.9 | 56.5, 52.5 | dr_trimmed |
 | step overshoot of ota_prog, smallest and largest of four codes (%) | 0.0, 5.4 | 0.0, 5.5 | 0.0, 5.9 | 0.0, 4.8 | ota_step |
 | buffer phase margin into 5 pF (deg) | 73 | 77 | 69 | 82 | buffer |
-| model cutoff against the transistors, largest error (%) | 0.94 | 0.96 | 0.97 | 1.77 | model |
+| model cutoff against the transistors, largest error (%) | 0.95 | 0.98 | 0.99 | 1.77 | model |
 | supply current at the 1 MHz setting and one code above (mA) | 0.545, 0.593 | | | | idd |
+| current from vdd in power-down (nA) | 6.0 | 13.7 | 3.2 (729 at 85 C) | 2.0 | pd |
+| wake-up from pd falling to vout within 1 % (us) | 10.6 | 13.1 | 8.7 | 12.6 | pd |
+| power-down through the register port: lines wrong, current (nA) | 0, 58 | 0, 102 | 0, 28 | 0, 78 | whole_pd |
 
 The figures in bold miss their rows (thd_trimmed_1mhz at most -40 dBc, tail_headroom_mv at least 0 mV), which stand in signoff/pending. A trimmed part runs at the code its trim returns, and one pair geometry spreads its overdrive about three times from the fast cold part to the slow hot one: the fast part's pair is too near weak inversion for its third harmonic, and the slow hot part's tail units fall under 4 UT at the top codes. doc/notes/trimmed_thd.md records three attempts and a hand-set prototype of the next step, switched triode segments, which met -40 dBc at both corners on the schematic.
 
-Over 20 mismatch samples at tt, Q spans 0.690 to 0.704 at the 1 MHz setting and 0.711 to 0.749 at the 10 kHz setting, the smallest code step is 2.11 %, and its mean less three standard deviations is 1.50 % (row monotonic_3sigma, at least 1 %). Every trim takes the ratio table at the corner's temperature (doc/notes/trim_drift.md). Q stays within the 5 % stretch rows at every corner. The cutoff reaches 1135 kHz at ss_hot, short of the 1.5 MHz stretch row, because the tail units are already under 4 UT at the top codes there. The control logic drives the Verilog-A model in its bench with 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.94 ns of setup slack and 0.23 ns of hold slack.
+Over 20 mismatch samples at tt, Q spans 0.689 to 0.704 at the 1 MHz setting and 0.715 to 0.745 at the 10 kHz setting, the smallest code step is 1.35 %, and its mean less three standard deviations is 1.36 % (row monotonic_3sigma, at least 1 %). Every trim takes the ratio table at the corner's temperature (doc/notes/trim_drift.md). Q stays within the 5 % stretch rows at every corner. The cutoff reaches 1135 kHz at ss_hot, short of the 1.5 MHz stretch row, because the tail units are already under 4 UT at the top codes there. The control logic drives the Verilog-A model in its bench with 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.46 ns of setup slack and 0.10 ns of hold slack.
+
+Power-down (pd input of the core, bit 0 of register 3) turns off every current with the reference off, and the logic forces the DAC word to zero; the ff_cold part at 85 C draws 0.73 uA, against 5 uA (doc/notes/power_down.md). The trim fraction in bits [11:7] of each trim register scales the law's mantissa by (256 + f) / 256. The trim with a fraction measures at the reference code and once more at the setting of its first step, and lands within 0.23 % of every target at every corner, where one measurement left up to 2 % of the ratio table's drift over process (doc/notes/trim_fraction.md). The logic bench checks 74,197 words, and the planted faults (fraction with the wrong sign in the high range, vcm string switch held on in power-down) are caught by logic_bench and pd_current_typ_ua.
 
 ### ota_prog alone
 
-`signoff run signoff/ota_prog.toml` (kind analog, four corners, same run) passes: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, a transconductance at the 1 MHz word of 119.2 uS (ss_hot) to 173.0 uS against the 100 uS that the trim needs, and an excess phase at 1 MHz of 2.7 to 3.9 degrees of lag against the 5.05 degrees that Q's budget leaves (extracted). The cell is 40,071 um2 (GDS bounding box). `make layout` also compares the extracted unit counts with the schematic exactly, because signoff's LVS compares merged widths within 1 %. The planted layout fault, the ten output units of each mirror drawn on the input net, is caught by LVS. doc/notes/layout.md describes the floorplan and the matching, and doc/ota_prog_layout.png shows it.
+`signoff run signoff/ota_prog.toml` (kind analog, four corners, same run) passes: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, a transconductance at the 1 MHz word of 119.2 uS (ss_hot) to 173.0 uS against the 100 uS that the trim needs, and an excess phase at 1 MHz of 2.7 to 3.9 degrees of lag against the 5.05 degrees that Q's budget leaves (extracted). The cell is 40,727 um2 (GDS bounding box). `make layout` also compares the extracted unit counts with the schematic exactly, because signoff's LVS compares merged widths within 1 %. The planted layout fault, the ten output units of each mirror drawn on the input net, is caught by LVS. doc/notes/layout.md describes the floorplan and the matching, and doc/ota_prog_layout.png shows it.
 
 ### Untrimmed cutoff spread
 
@@ -60,9 +67,9 @@ The cutoff at a fixed code moves with process, supply and temperature, and the t
 
 | Setting | tt | ss_hot | ff_cold | ss_cold | Spread |
 |---|---|---|---|---|---|
-| 1 MHz setting (high, code 54), kHz | 1002.5 | 754.2 | 1437.9 | 1022.9 | -25 % to +43 % |
+| 1 MHz setting (high, code 54), kHz | 1002.6 | 754.3 | 1438.1 | 1023.0 | -25 % to +43 % |
 | 10 kHz setting (low, code 9), kHz | 10.22 | 7.75 | 14.00 | 9.83 | -24 % to +37 % |
-| high-range reference (code 7), kHz | 100.9 | 75.5 | 139.8 | 96.2 | -25 % to +39 % |
+| high-range reference (code 7), kHz | 100.9 | 75.5 | 139.9 | 96.3 | -25 % to +39 % |
 | low-range reference (code 55), kHz | 100.9 | 76.6 | 143.2 | 103.8 | -24 % to +42 % |
 
 The fine law comes from `make law` at tt and the ratio tables from `make ratio-table` at typical process and -40, 27 and 85 C, all with the extracted ota_prog (`make layout`). `make records` writes the operating point of every device of one ota_prog and the buffer, the noise by device and the DC levels of x and y at each corner (doc/records/). A row that is not met, or a part that is not built, is listed in signoff/pending, which CI prints.
