@@ -8,7 +8,7 @@ trimmed again from that measurement.
 import sys
 
 from thule_biquad import bench, trimmed
-from thule_biquad.trimmed import setting
+from thule_biquad.bench import setting
 
 header, netlist, run = bench.environment()
 codes, fine, measured = trimmed.trimmed_codes(header, netlist, run)

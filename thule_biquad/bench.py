@@ -165,6 +165,11 @@ def word(code, fraction=0):
     return man, exp
 
 
+def setting(rng, code, fraction=0):
+    """A setting as the benches key it: (range, code), with the fraction only when it is not zero."""
+    return (rng, code, fraction) if fraction else (rng, code)
+
+
 def label(setting):
     """File-name label of a setting (range, code) or (range, code, fraction)."""
     rng, code, *rest = setting

@@ -272,19 +272,24 @@ def predicted_cutoffs(table, rng, measured_code, measured_fc):
     return [measured_fc * ratio / ratios[measured_code] for ratio in ratios]
 
 
-def _checked_range(table, rng, measured_code, measured_fc, digest):
+def _checked_table(table, rng, digest):
     if rng not in RANGES:
         raise TrimError(f"range {rng!r} is not one of {', '.join(RANGES)}")
     if not isinstance(table, dict) or rng not in table or not isinstance(table[rng], RangeTable):
         raise TrimError(f"no {rng} range in the ratio table; read it with load_table")
     entry = table[rng]
+    if digest is not None and digest != entry.digest:
+        raise TableError(f"{rng} ratio table is stale: its digest {entry.digest[:12]}... "
+                         f"does not match the netlists' {str(digest)[:12]}...")
+    return entry
+
+
+def _checked_range(table, rng, measured_code, measured_fc, digest):
+    entry = _checked_table(table, rng, digest)
     measured_code = _code(measured_code, "measured_code", TrimError)
     if measured_code != entry.reference_code:
         raise TrimError(f"cutoff measured at {rng} code {measured_code}, "
                         f"but the table's reference is code {entry.reference_code}")
-    if digest is not None and digest != entry.digest:
-        raise TableError(f"{rng} ratio table is stale: its digest {entry.digest[:12]}... "
-                         f"does not match the netlists' {str(digest)[:12]}...")
     return measured_code, _frequency(measured_fc, "measured_fc")
 
 
@@ -409,14 +414,7 @@ def retrim_setting(table, words, rng, measured_setting, measured_fc, target_fc, 
     table's ratios drift far less over process than between the reference code
     and a target a decade away.
     """
-    if rng not in RANGES:
-        raise TrimError(f"range {rng!r} is not one of {', '.join(RANGES)}")
-    if not isinstance(table, dict) or rng not in table or not isinstance(table[rng], RangeTable):
-        raise TrimError(f"no {rng} range in the ratio table; read it with load_table")
-    entry = table[rng]
-    if digest is not None and digest != entry.digest:
-        raise TableError(f"{rng} ratio table is stale: its digest {entry.digest[:12]}... "
-                         f"does not match the netlists' {str(digest)[:12]}...")
+    entry = _checked_table(table, rng, digest)
     if not isinstance(measured_setting, tuple) or len(measured_setting) != 2:
         raise TrimError(f"measured_setting: expected (code, fraction), got {measured_setting!r}")
     code = _code(measured_setting[0], "measured code", TrimError)

@@ -15,6 +15,12 @@ OTA_INSTANCES = ("x_in", "x_int1", "x_int2", "x_damp")
 
 # Trim
 
+def trim_inputs(header):
+    """Ratio table at the header's temperature, the netlists' digest and the law's words."""
+    table = trim.table_at(bench.ratio_tables(), bench.header_temperature(header))
+    return table, trim.netlist_digest(bench.netlists() + bench.law_files()), bench.law()
+
+
 def trimmed_codes(header, netlist, run_folder, targets=TARGETS):
     """Trimmed code of every target, from one measured cutoff per range and the table at the header's temperature.
 
@@ -22,12 +28,10 @@ def trimmed_codes(header, netlist, run_folder, targets=TARGETS):
     trim with a fraction returns for the same measurements, and the measured
     reference cutoffs by range.
     """
-    table = trim.table_at(bench.ratio_tables(), bench.header_temperature(header))
-    digest = trim.netlist_digest(bench.netlists() + bench.law_files())
+    table, digest, words = trim_inputs(header)
     references = [(rng, table[rng].reference_code) for rng in targets]
     cutoffs = measured_cutoffs(header, netlist, run_folder, references, "reference")
     measured = {rng: cutoffs[rng, code] for rng, code in references}
-    words = bench.law()
     codes, fine = {}, {}
     for rng, range_targets in targets.items():
         reference = table[rng].reference_code
@@ -37,22 +41,15 @@ def trimmed_codes(header, netlist, run_folder, targets=TARGETS):
     return codes, fine, measured
 
 
-def setting(rng, code, fraction=0):
-    """A setting as the benches key it: (range, code), with the fraction only when it is not zero."""
-    return (rng, code, fraction) if fraction else (rng, code)
-
-
 def retrimmed(header, fine, cutoffs):
     """Second step of the trim with a fraction, from the cutoff measured at each first-step setting.
 
     fine maps (range, target) to the (code, fraction) of the first step, and
-    cutoffs holds the cutoff measured there, keyed by setting().
+    cutoffs holds the cutoff measured there, keyed by bench.setting().
     """
-    table = trim.table_at(bench.ratio_tables(), bench.header_temperature(header))
-    digest = trim.netlist_digest(bench.netlists() + bench.law_files())
-    words = bench.law()
+    table, digest, words = trim_inputs(header)
     return {(rng, target): trim.retrim_setting(table, words, rng, (code, fraction),
-                                               cutoffs[setting(rng, code, fraction)], target, digest)
+                                               cutoffs[bench.setting(rng, code, fraction)], target, digest)
             for (rng, target), (code, fraction) in fine.items()}
 
 
