@@ -44,6 +44,16 @@ def _sweep(freq, values, name, allow_complex=True):
     return freq, values
 
 
+def _waveform(time, values, name):
+    time = _vector(time, "time")
+    values = _vector(values, name)
+    if time.size != values.size:
+        raise MeasurementError(f"time has {time.size} points, {name} has {values.size}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly from point to point")
+    return time, values
+
+
 def _finite(value, name):
     if isinstance(value, (bool, str, bytes)):
         raise MeasurementError(f"{name}: not a number ({value!r})")
@@ -229,12 +239,7 @@ def fit_q(freq, h, fc, max_residual=0.05):
 
 def _coherent_window(t, v, f0, periods, min_points_per_period):
     """The last `periods` periods of f0 in v, resampled uniformly at 256 points a period."""
-    t = _vector(t, "time")
-    v = _vector(v, "voltage")
-    if t.size != v.size:
-        raise MeasurementError(f"time has {t.size} points, voltage has {v.size}")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time must rise strictly from point to point")
+    t, v = _waveform(t, v, "voltage")
     f0 = _positive(f0, "f0")
     if isinstance(periods, bool) or int(periods) != periods or periods < 2:
         raise MeasurementError(f"periods must be a whole number of at least 2, got {periods!r}")
@@ -415,12 +420,7 @@ def settling_time(time, values, start, tolerance, final_window):
     is interpolated between the last sample outside the band and the next one.
     A signal still outside the band at its last sample has not settled.
     """
-    time = _vector(time, "time")
-    values = _vector(values, "values")
-    if time.size != values.size:
-        raise MeasurementError(f"time has {time.size} points, values has {values.size}")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must rise strictly from point to point")
+    time, values = _waveform(time, values, "values")
     start = _finite(start, "start")
     tolerance = _positive(tolerance, "tolerance")
     final_window = _positive(final_window, "final_window")
