@@ -11,7 +11,7 @@ all: rtl layout model
 
 rtl: build/rtl/biquad_ctrl.vvp
 
-build/rtl/biquad_ctrl.vvp: rtl/biquad_ctrl.sv rtl/fine_law.svh
+build/rtl/biquad_ctrl.vvp: rtl/biquad_ctrl.sv rtl/fine_law.svh rtl/cal_table.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -I rtl -o $@ rtl/biquad_ctrl.sv
 
@@ -95,3 +95,8 @@ signoff: rtl layout model
 
 clean:
 	rm -rf build
+
+# replica-to-cutoff correction of the calibration, from typical simulations (writes rtl/cal_table.*)
+.PHONY: cal-table
+cal-table: layout
+	$(PYTHON) tools/make_cal_table.py

@@ -23,6 +23,7 @@ Vw3 w3_src 0 0
 Vw2 w2_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
 Vw1 w1_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
 Vw0 w0_src 0 0
+Va2 a2_src 0 0
 Va1 a1_src 0 0
 Va0 a0_src 0 0
 Rclk clk_src clk 1k
@@ -40,6 +41,7 @@ Rw10 w_high w10 1k
 Rw9 w_high w9 1k
 Rw8 w_high w8 1k
 Rw7 w_high w7 1k
+Ra2 a2_src a2 1k
 Ra1 a1_src a1 1k
 Ra0 a0_src a0 1k
 Cclk clk 0 5f
@@ -49,7 +51,8 @@ Cwe we 0 5f
 .include $ROOT/benches/ctrl.inc
 
 * filter, input referred to the vcm pin
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd
++ cal_pd cal_rng cal_in_a cal_in_b cal_rst_a cal_rst_b cal_int_a cal_int_b cal_park cal_swap cal_clk cal_out vdd 0 biquad_core
 Vtone1 t1 vcm sin(0 25m 200k 0 0 0)
 Vtone2 src t1 sin(0 10m 5meg 0 0 0)
 Rsrc src vin 10k

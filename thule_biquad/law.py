@@ -18,6 +18,11 @@ FRACTION_MIN = -16
 FRACTION_MAX = 15
 FRACTION_SCALE = 256
 
+# The sum of a trim fraction and a calibration fraction, as biquad_ctrl's
+# six-bit scaling input takes it.
+WIDE_FRACTION_MIN = -32
+WIDE_FRACTION_MAX = 31
+
 
 class LawError(ValueError):
     """The fine law cannot be built from the candidates given."""
@@ -25,17 +30,20 @@ class LawError(ValueError):
 
 # Fraction
 
-def scaled_word(man, exp, fraction):
+def scaled_word(man, exp, fraction, wide=False):
     """The DAC word (man, exp, clipped) that biquad_ctrl puts out for a law word and a trim fraction.
 
     The mantissa is scaled by (256 + fraction) / 256 and rounded half up. A
     result above 255 is halved and the exponent raised; one below 128 is doubled
     and the exponent lowered. At exponent 7 a result above 255 clips to 255, and
     at exponent 0 a result below 128 stays as it is, since the DAC takes any
-    mantissa. clipped is True only for the clip at exponent 7.
+    mantissa. clipped is True only for the clip at exponent 7. The fraction is
+    one trim fraction (-16 to 15), or with wide set the sum of a trim and a
+    calibration fraction (-32 to 31).
     """
+    low_fraction, high_fraction = (WIDE_FRACTION_MIN, WIDE_FRACTION_MAX) if wide else (FRACTION_MIN, FRACTION_MAX)
     for value, name, low, high in ((man, "man", 0, 255), (exp, "exp", 0, 7),
-                                   (fraction, "fraction", FRACTION_MIN, FRACTION_MAX)):
+                                   (fraction, "fraction", low_fraction, high_fraction)):
         if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
             raise LawError(f"{name} must be an integer from {low} to {high}, got {value!r}")
     product = man * (FRACTION_SCALE + fraction)
