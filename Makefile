@@ -11,7 +11,7 @@ all: rtl layout model
 
 rtl: build/rtl/biquad_ctrl.vvp
 
-build/rtl/biquad_ctrl.vvp: rtl/biquad_ctrl.sv rtl/fine_law.svh rtl/cal_table.svh
+build/rtl/biquad_ctrl.vvp: rtl/biquad_ctrl.sv rtl/fine_law.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -I rtl -o $@ rtl/biquad_ctrl.sv
 

@@ -1,19 +1,13 @@
 * biquad_ctrl under Icarus, its outputs to the core's control lines
-.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+.model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/biquad_ctrl.vvp"]
-a_in [clk rst_n we a2 a1 a0 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 cal_out]
-+ [d_clk d_rst d_we d_a2 d_a1 d_a0 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_cal_out] to_logic
-a_ctrl [d_clk d_rst d_we d_a2 d_a1 d_a0 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_cal_out]
-+ [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat d_pd
-+ d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_busy d_done d_fail
-+ d_cal_pd d_cal_rng d_cal_rst_a d_cal_rst_b d_cal_int_a d_cal_int_b d_cal_park d_cal_in_a d_cal_in_b d_cal_swap d_cal_clk]
-+ null ctrl
-a_out [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat d_pd d_busy d_done d_fail
-+ d_cal_pd d_cal_rng d_cal_rst_a d_cal_rst_b d_cal_int_a d_cal_int_b d_cal_park d_cal_in_a d_cal_in_b d_cal_swap d_cal_clk]
-+ [rng_q man7_q man6_q man5_q man4_q man3_q man2_q man1_q man0_q exp2_q exp1_q exp0_q sat pd_q busy done fail
-+ cal_pd_q cal_rng_q cal_rst_a_q cal_rst_b_q cal_int_a_q cal_int_b_q cal_park_q cal_in_a_q cal_in_b_q cal_swap_q cal_clk_q]
-+ to_analog
+a_in [clk rst_n we a1 a0 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0]
++ [d_clk d_rst d_we d_a1 d_a0 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] to_logic
+a_ctrl [d_clk d_rst d_we d_a1 d_a0 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
++ [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat d_pd] null ctrl
+a_out [d_rng d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_e2 d_e1 d_e0 d_sat d_pd]
++ [rng_q man7_q man6_q man5_q man4_q man3_q man2_q man1_q man0_q exp2_q exp1_q exp0_q sat pd_q] to_analog
 
 * control word to the core as a standard-cell output drives it
 * The bridges are ideal, so each line gets a 2 kohm driver and 30 fF of wire.
@@ -34,14 +28,3 @@ x_exp2 exp2_q exp2 logic_line
 x_exp1 exp1_q exp1 logic_line
 x_exp0 exp0_q exp0 logic_line
 x_pd   pd_q   pd   logic_line
-x_cal_pd    cal_pd_q    cal_pd    logic_line
-x_cal_rng   cal_rng_q   cal_rng   logic_line
-x_cal_rst_a cal_rst_a_q cal_rst_a logic_line
-x_cal_rst_b cal_rst_b_q cal_rst_b logic_line
-x_cal_int_a cal_int_a_q cal_int_a logic_line
-x_cal_int_b cal_int_b_q cal_int_b logic_line
-x_cal_park  cal_park_q  cal_park  logic_line
-x_cal_in_a  cal_in_a_q  cal_in_a  logic_line
-x_cal_in_b  cal_in_b_q  cal_in_b  logic_line
-x_cal_swap  cal_swap_q  cal_swap  logic_line
-x_cal_clk   cal_clk_q   cal_clk   logic_line

@@ -1,6 +1,7 @@
 * whole: power-up, reset, 1 MHz setting written through biquad_ctrl, two tones through 10 kohm
 .option num_threads=1
 .include $ROOT/cells/biquad_core.spice
+.include $ROOT/benches/cal_idle.inc
 .include $ROOT/benches/nodeset.inc
 
 * supply and reference
@@ -23,7 +24,6 @@ Vw3 w3_src 0 0
 Vw2 w2_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
 Vw1 w1_src 0 pwl(0 0 3.32u 0 3.321u {vdd})
 Vw0 w0_src 0 0
-Va2 a2_src 0 0
 Va1 a1_src 0 0
 Va0 a0_src 0 0
 Rclk clk_src clk 1k
@@ -41,7 +41,6 @@ Rw10 w_high w10 1k
 Rw9 w_high w9 1k
 Rw8 w_high w8 1k
 Rw7 w_high w7 1k
-Ra2 a2_src a2 1k
 Ra1 a1_src a1 1k
 Ra0 a0_src a0 1k
 Cclk clk 0 5f

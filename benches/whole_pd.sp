@@ -1,6 +1,7 @@
 * whole_pd: 1 MHz setting, then power-down entered and left through the register port
 .option num_threads=1
 .include $ROOT/cells/biquad_core.spice
+.include $ROOT/benches/cal_idle.inc
 .include $ROOT/benches/nodeset.inc
 
 * supply, and a reference current that its own enable turns off with pd
@@ -17,7 +18,6 @@ Vclk_pd clk_src clk_mid pwl(0 0 20u 0 20.001u {vdd} 20.05u {vdd} 20.051u 0 50u 0
 Vrst rst_src 0 pwl(0 0 2.5u 0 2.501u {vdd})
 Vwe  we_src  0 pwl(0 0 3.32u 0 3.321u {vdd} 3.42u {vdd} 3.421u 0
 + 19.92u 0 19.921u {vdd} 20.02u {vdd} 20.021u 0 49.92u 0 49.921u {vdd} 50.02u {vdd} 50.021u 0)
-Va2 a2_src 0 0
 Va1 a1_src 0 pwl(0 0 19.92u 0 19.921u {vdd})
 Va0 a0_src 0 pwl(0 0 19.92u 0 19.921u {vdd})
 Vw6 w6_src 0 pwl(0 0 3.32u 0 3.321u {vdd} 19.92u {vdd} 19.921u 0)
@@ -30,7 +30,6 @@ Vlow w_low 0 0
 Rclk clk_src clk 1k
 Rrst rst_src rst_n 1k
 Rwe we_src we 1k
-Ra2 a2_src a2 1k
 Ra1 a1_src a1 1k
 Ra0 a0_src a0 1k
 Rw11 w_low w11 1k

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Self-checking testbench of biquad_ctrl's registers and word against a reference model, with the law read from its CSV.
+// Self-checking testbench of biquad_ctrl against a reference model, with the law read from its CSV.
 module biquad_ctrl_tb;
 
   localparam real HALF_PERIOD = 50.0;
@@ -8,31 +8,15 @@ module biquad_ctrl_tb;
   logic        clk = 1'b0;
   logic        rst_n;
   logic        we = 1'b0;
-  logic [2:0]  addr = 3'd0;
+  logic [1:0]  addr = 2'd0;
   logic [11:0] wdata = 12'd0;
-  logic        cal_out = 1'b0;
   logic        rng;
   logic [7:0]  man;
   logic [2:0]  exp;
   logic        sat;
   logic        pd;
-  logic [11:0] rdata;
-  logic        busy;
-  logic        done;
-  logic        fail;
-  logic        cal_pd;
-  logic        cal_rng;
-  logic        cal_rst_a;
-  logic        cal_rst_b;
-  logic        cal_int_a;
-  logic        cal_int_b;
-  logic        cal_park;
-  logic        cal_in_a;
-  logic        cal_in_b;
-  logic        cal_swap;
-  logic        cal_clk;
 
-  biquad_ctrl dut (.*);
+  biquad_ctrl dut (.clk, .rst_n, .we, .addr, .wdata, .rng, .man, .exp, .sat, .pd);
 
   // law from the CSV
   int law_man [64];
@@ -44,16 +28,10 @@ module biquad_ctrl_tb;
   int model_fine;
   int model_trim [2];
   int model_fraction [2];
-  int model_cal [2];
-  int model_cal_fraction [2];
   int model_pd;
-  int model_control;
 
   int trims [7] = '{0, 1, -1, 6, -6, 63, -64};
   int fractions [5] = '{-16, -1, 0, 1, 15};
-  int cals [7] = '{0, 5, -5, 30, -30, 63, -64};
-  logic [2:0]  random_address;
-  logic [11:0] random_data;
 
   // words seen by path of the scaling
   int raised = 0;
@@ -136,58 +114,21 @@ module biquad_ctrl_tb;
     model_fine = 32;
     model_trim = '{0, 0};
     model_fraction = '{0, 0};
-    model_cal = '{0, 0};
-    model_cal_fraction = '{0, 0};
     model_pd = 0;
-    model_control = 0;
   endtask
 
-  task automatic model_write(input logic [2:0] where, input logic [11:0] data);
+  task automatic model_write(input logic [1:0] where, input logic [11:0] data);
     case (where)
-      3'd0: begin
+      2'd0: begin
         model_range = data[6];
         model_fine = data[5:0];
       end
-      3'd1, 3'd2: begin
+      2'd1, 2'd2: begin
         model_trim[where - 1] = signed7(data[6:0]);
         model_fraction[where - 1] = signed5(data[11:7]);
       end
-      3'd3: begin
-        model_pd = data[0];
-        model_control = data[4:2];
-      end
-      3'd4, 3'd5: begin
-        model_cal[where - 4] = signed7(data[6:0]);
-        model_cal_fraction[where - 4] = signed5(data[11:7]);
-      end
-      default: ;
+      2'd3: model_pd = data[0];
     endcase
-  endtask
-
-  function automatic logic [11:0] model_read(input int where);
-    case (where)
-      0: return {5'd0, 1'(model_range), 6'(model_fine)};
-      1, 2: return {5'(model_fraction[where - 1]), 7'(model_trim[where - 1])};
-      3: return {7'd0, 3'(model_control), 1'b0, 1'(model_pd)};
-      4, 5: return {5'(model_cal_fraction[where - 4]), 7'(model_cal[where - 4])};
-      default: return 12'd0;
-    endcase
-  endfunction
-
-  // every register through the read port, then the bus as it was
-  task automatic check_reads(input string what);
-    logic [2:0] held;
-    held = addr;
-    for (int where = 0; where < 8; where++) begin
-      addr = 3'(where);
-      #1;
-      checks++;
-      if (rdata !== model_read(where)) begin
-        failures++;
-        $display("FAIL %s at %0t: address %0d reads %h, expected %h", what, $time, where, rdata, model_read(where));
-      end
-    end
-    addr = held;
   endtask
 
   task automatic check(input string what);
@@ -199,9 +140,9 @@ module biquad_ctrl_tb;
     int expected_man;
     int expected_exp;
     int expected_sat;
-    sum = model_fine + model_trim[model_range] + model_cal[model_range];
+    sum = model_fine + model_trim[model_range];
     code = sum < 0 ? 0 : (sum > 63 ? 63 : sum);
-    fraction = model_fraction[model_range] + model_cal_fraction[model_range];
+    fraction = model_fraction[model_range];
     reference_scale(law_man[code], law_exp[code], fraction, expected_man, expected_exp, shifted, clipped);
     expected_sat = (code != sum) || clipped;
     if (model_pd) begin
@@ -219,14 +160,6 @@ module biquad_ctrl_tb;
                what, $time, rng, man, exp, sat, pd, model_range, expected_man, expected_exp, expected_sat,
                model_pd, code, fraction);
     end
-    if (busy !== 1'b0 || done !== 1'b0 || fail !== 1'b0 || cal_pd !== 1'b1
-        || {cal_rng, cal_rst_a, cal_rst_b, cal_int_a, cal_int_b, cal_park, cal_in_a, cal_in_b, cal_swap, cal_clk} !== 10'd0) begin
-      failures++;
-      $display("FAIL %s at %0t: calibration lines not idle: busy %b done %b fail %b cal_pd %b, others %b",
-               what, $time, busy, done, fail, cal_pd,
-               {cal_rng, cal_rst_a, cal_rst_b, cal_int_a, cal_int_b, cal_park, cal_in_a, cal_in_b, cal_swap, cal_clk});
-    end
-    check_reads(what);
   endtask
 
   // The law never reaches the clip at exponent 7 or a low mantissa at exponent 0,
@@ -241,9 +174,9 @@ module biquad_ctrl_tb;
     logic [11:0] got;
     for (int mantissa = 0; mantissa < 256; mantissa++)
       for (int start = 0; start < 8; start++)
-        for (int fraction = -32; fraction < 32; fraction++) begin
+        for (int fraction = -16; fraction < 16; fraction++) begin
           reference_scale(mantissa, start, fraction, scaled, exponent, shifted, clipped);
-          got = dut.scaled_word({8'(mantissa), 3'(start)}, 6'(fraction));
+          got = dut.scaled_word({8'(mantissa), 3'(start)}, 5'(fraction));
           clips += clipped;
           if (got !== {8'(scaled), 3'(exponent), 1'(clipped)}) begin
             wrong++;
@@ -252,7 +185,7 @@ module biquad_ctrl_tb;
                        mantissa, start, fraction, got[11:4], got[3:1], got[0], scaled, exponent, clipped);
           end
         end
-    checks += 256 * 8 * 64;
+    checks += 256 * 8 * 32;
     failures += wrong;
     if (clips == 0) begin
       $display("FAIL the scaling check reached no clip at exponent 7");
@@ -261,7 +194,7 @@ module biquad_ctrl_tb;
   endtask
 
   // bus cycles
-  task automatic edge_with(input logic write, input logic [2:0] where, input logic [11:0] data);
+  task automatic edge_with(input logic write, input logic [1:0] where, input logic [11:0] data);
     we = write;
     addr = where;
     wdata = data;
@@ -278,7 +211,7 @@ module biquad_ctrl_tb;
   endtask
 
   // one write, then the clock stops for 5 us
-  task automatic write_and_stop(input logic [2:0] where, input logic [11:0] data, input string what);
+  task automatic write_and_stop(input logic [1:0] where, input logic [11:0] data, input string what);
     edge_with(1'b1, where, data);
     check({what, ", first edge"});
     #5000;
@@ -287,7 +220,7 @@ module biquad_ctrl_tb;
 
   task automatic idle(input int cycles, input string what);
     repeat (cycles) begin
-      edge_with(1'b0, 3'($urandom), 12'($urandom));
+      edge_with(1'b0, 2'($urandom), 12'($urandom));
       check(what);
     end
   endtask
@@ -338,16 +271,10 @@ module biquad_ctrl_tb;
     write_and_stop(2'd0, {5'd0, 1'b1, 6'd54}, "setting high 54 in power-down");
     write_and_stop(2'd2, trim_data(0, 15), "high fraction +15 in power-down");
     write_and_stop(2'd3, 12'h000, "power up");
-    write_and_stop(2'd3, 12'hffc, "reserved and calibration control bits set");
-    write_and_stop(2'd3, 12'hfff, "power down with a start, which is ignored");
+    write_and_stop(2'd3, 12'hffe, "reserved power bits set");
+    write_and_stop(2'd3, 12'hfff, "power down with reserved bits");
     write_and_stop(2'd3, 12'h800, "power up with a reserved bit");
     write_and_stop(2'd0, {5'h1f, 1'b0, 6'd9}, "setting low 9 with the unused bits set");
-    write_and_stop(3'd4, trim_data(-5, 7), "low calibration -5, fraction +7");
-    write_and_stop(3'd5, trim_data(4, -9), "high calibration +4, fraction -9");
-    write_and_stop(3'd6, 12'hfff, "status written, which is read only");
-    write_and_stop(3'd7, 12'hfff, "reserved address written");
-    write_and_stop(3'd4, 12'd0, "low calibration cleared");
-    write_and_stop(3'd5, 12'd0, "high calibration cleared");
     idle(3, "idle after writes");
 
     // trim of +6 clips codes 58 to 63, -6 clips 0 to 5, at both ends of the fraction
@@ -392,26 +319,9 @@ module biquad_ctrl_tb;
       end
     end
 
-    // calibration on top of the trims, every setting
-    foreach (cals[index]) begin
-      edge_with(1'b1, 3'd1, trim_data(trims[index], fractions[index % 5]));
-      edge_with(1'b1, 3'd2, trim_data(-trims[6 - index], fractions[4 - index % 5]));
-      edge_with(1'b1, 3'd4, trim_data(cals[index], fractions[(index + 2) % 5]));
-      check("low calibration");
-      edge_with(1'b1, 3'd5, trim_data(-cals[index], fractions[(index + 3) % 5]));
-      check("high calibration");
-      for (int setting = 0; setting < 128; setting++) begin
-        edge_with(1'b1, 3'd0, 12'(setting));
-        check($sformatf("setting %0d, calibrations %0d and %0d", setting, cals[index], -cals[index]));
-      end
-    end
-
-    // random writes and pauses, with the start bit kept clear
+    // random writes and pauses
     repeat (3000) begin
-      random_address = 3'($urandom);
-      random_data = 12'($urandom);
-      if (random_address == 3'd3) random_data[1] = 1'b0;
-      edge_with(1'($urandom_range(0, 3) != 0), random_address, random_data);
+      edge_with(1'($urandom_range(0, 3) != 0), 2'($urandom), 12'($urandom));
       check("random sequence");
       if ($urandom_range(0, 20) == 0) begin
         #2000;

@@ -15,9 +15,7 @@ VDD = 1.8
 ADDR_SETTING = 0
 ADDR_TRIM_LOW = 1
 ADDR_TRIM_HIGH = 2
-ADDR_CONTROL = 3
-ADDR_CAL_LOW = 4
-ADDR_CAL_HIGH = 5
+ADDR_POWER = 3
 RESET_FINE = 32
 HIGH = 64
 
@@ -31,15 +29,8 @@ RESET_RELEASE = 300e-9
 SETTLE = 300e-9
 
 DATA_BITS = 12
-ADDRESS_BITS = 3
-INPUTS = (("clk", "rst_n", "we") + tuple(f"a{bit}" for bit in reversed(range(ADDRESS_BITS)))
-          + tuple(f"w{bit}" for bit in reversed(range(DATA_BITS))) + ("cal_out",))
-WORD_LINES = ("rng", "man7", "man6", "man5", "man4", "man3", "man2", "man1", "man0", "exp2", "exp1", "exp0", "sat", "pd")
-# d_cosim maps the ports in order, so every output is listed, the read port and the
-# calibration lines after the word
-OUTPUTS = (WORD_LINES + tuple(f"r{bit}" for bit in reversed(range(DATA_BITS)))
-           + ("busy", "done", "fail", "cal_pd", "cal_rng", "cal_rst_a", "cal_rst_b", "cal_int_a", "cal_int_b",
-              "cal_park", "cal_in_a", "cal_in_b", "cal_swap", "cal_clk"))
+INPUTS = ("clk", "rst_n", "we", "a1", "a0") + tuple(f"w{bit}" for bit in reversed(range(DATA_BITS)))
+OUTPUTS = ("rng", "man7", "man6", "man5", "man4", "man3", "man2", "man1", "man0", "exp2", "exp1", "exp0", "sat", "pd")
 
 # ngspice lowercases the deck, sim_args included, so the compiled logic sits in the
 # run folder under a lowercase name and is named relative to it
@@ -91,20 +82,18 @@ PHASES = (
     Phase("low trim +5", ((ADDR_TRIM_LOW, trim_word(5)),)),
     Phase("high trim -3 while low", ((ADDR_TRIM_HIGH, trim_word(-3)),)),
     Phase("high 54 with trim -3", ((ADDR_SETTING, HIGH + 54),)),
-    Phase("high calibration +3 on the trim of -3", ((ADDR_CAL_HIGH, trim_word(3)),)),
-    Phase("high calibration cleared", ((ADDR_CAL_HIGH, 0),)),
     Phase("high trim +20, saturated", ((ADDR_TRIM_HIGH, trim_word(20)),)),
     Phase(f"low {bench.LOW_10K_CODE} with trim -20, saturated", ((ADDR_TRIM_LOW, trim_word(-20)), (ADDR_SETTING, bench.LOW_10K_CODE))),
     Phase("high 63 with trim -64, saturated", ((ADDR_TRIM_HIGH, trim_word(-64)), (ADDR_SETTING, HIGH + 63))),
-    Phase("reserved and calibration control bits", ((ADDR_CONTROL, 0xFFC),)),
+    Phase("reserved power bits", ((ADDR_POWER, 0xFFE),)),
     Phase("high trim cleared", ((ADDR_TRIM_HIGH, 0),)),
     Phase("1 MHz setting with fraction -16",
           ((ADDR_TRIM_HIGH, trim_word(0, -16)), (ADDR_SETTING, HIGH + bench.HIGH_1M_CODE))),
     Phase("1 MHz setting with fraction +15", ((ADDR_TRIM_HIGH, trim_word(0, 15)),)),
     Phase("10 kHz setting with fraction -16", ((ADDR_TRIM_LOW, trim_word(0, -16)), (ADDR_SETTING, bench.LOW_10K_CODE))),
-    Phase("power-down", ((ADDR_CONTROL, 1),)),
+    Phase("power-down", ((ADDR_POWER, 1),)),
     Phase("high 54 written in power-down", ((ADDR_SETTING, HIGH + 54),)),
-    Phase("power-up", ((ADDR_CONTROL, 0),)),
+    Phase("power-up", ((ADDR_POWER, 0),)),
 )
 
 
@@ -121,14 +110,8 @@ def signed5(value):
 
 
 def expected_settings(phases):
-    """Range, clipped code, fraction, code saturation and power-down after each phase's writes.
-
-    The code is the fine code plus the range's trim and calibration codes, and the
-    fraction the sum of the range's trim and calibration fractions. The start bit
-    of the control register is never set in the phases.
-    """
+    """Range, clipped code, fraction, code saturation and power-down after each phase's writes."""
     rng, fine, trims, fractions, pd = 0, RESET_FINE, [0, 0], [0, 0], False
-    cals, cal_fractions = [0, 0], [0, 0]
     settings = []
     for phase in phases:
         for address, data in phase.writes:
@@ -137,22 +120,18 @@ def expected_settings(phases):
             elif address in (ADDR_TRIM_LOW, ADDR_TRIM_HIGH):
                 trims[address - ADDR_TRIM_LOW] = signed7(data)
                 fractions[address - ADDR_TRIM_LOW] = signed5(data >> 7)
-            elif address in (ADDR_CAL_LOW, ADDR_CAL_HIGH):
-                cals[address - ADDR_CAL_LOW] = signed7(data)
-                cal_fractions[address - ADDR_CAL_LOW] = signed5(data >> 7)
-            elif address == ADDR_CONTROL:
+            else:
                 pd = bool(data & 1)
-        total = fine + trims[rng] + cals[rng]
+        total = fine + trims[rng]
         code = min(max(total, 0), 63)
-        settings.append(Setting("high" if rng else "low", code, fractions[rng] + cal_fractions[rng], code != total, pd))
+        settings.append(Setting("high" if rng else "low", code, fractions[rng], code != total, pd))
     return settings
 
 
 # stimulus
 
 def bus(time, we, address, data):
-    lines = {"we": we}
-    lines.update({f"a{bit}": address >> bit & 1 for bit in range(ADDRESS_BITS)})
+    lines = {"we": we, "a1": address >> 1 & 1, "a0": address & 1}
     lines.update({f"w{bit}": data >> bit & 1 for bit in range(DATA_BITS)})
     return [(time, name, level) for name, level in lines.items()]
 
@@ -174,7 +153,7 @@ def schedule(phases):
 
         # one edge with we low and the bus inverted, which must change nothing
         address, data = phase.writes[-1] if phase.writes else (0, 0)
-        changes += bus(time, 0, (1 << ADDRESS_BITS) - 1 - address, (1 << DATA_BITS) - 1 - data)
+        changes += bus(time, 0, 3 - address, (1 << DATA_BITS) - 1 - data)
         changes += [(time + CLOCK_RISE, "clk", 1), (time + CLOCK_FALL, "clk", 0)]
         time += PERIOD + SETTLE
         reads.append(time)
@@ -204,7 +183,7 @@ def logic_deck(vvp, changes, stop, vdd=VDD):
     digital_in = " ".join(f"d_{name}" for name in INPUTS)
     digital_out = " ".join(f"d_{name}" for name in OUTPUTS)
     outputs = " ".join(OUTPUTS)
-    vectors = " ".join(f"v({name})" for name in WORD_LINES)
+    vectors = " ".join(f"v({name})" for name in OUTPUTS)
     return f"""* logic: biquad_ctrl under Icarus, register writes, DAC word read after each phase
 .option num_threads=1
 
@@ -231,7 +210,7 @@ def read_words(path, reads, vdd=VDD):
     try:
         data = read_wrdata(path)
         time = data["time"]
-        lines = {name: data[f"v({name})"] for name in WORD_LINES}
+        lines = {name: data[f"v({name})"] for name in OUTPUTS}
     except (MeasurementError, KeyError) as error:
         raise bench.BenchError(f"{path}: {error}") from None
     if not reads or time[0] > min(reads) or time[-1] < max(reads):

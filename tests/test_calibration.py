@@ -1,14 +1,11 @@
-import importlib.util
 import itertools
 import math
-from pathlib import Path
 
 import pytest
 
 from thule_biquad import calibration as cal
 from thule_biquad.law import LawError, scaled_word, word_value
 
-CASES = Path(__file__).resolve().parent / "cases"
 
 # A geometric law of 8.4 % steps in current from 160, fixed here so that the known answers
 # do not move with rtl/fine_law.csv.
@@ -332,13 +329,3 @@ def test_a_short_or_doubled_include_is_refused(tmp_path):
         cal.read_correction(doubled)
     with pytest.raises(cal.CalibrationError):
         cal.read_correction(tmp_path / "none.svh")
-
-
-def test_the_test_tables_are_current():
-    spec = importlib.util.spec_from_file_location("cal_tables", CASES / "cal_tables.py")
-    tables = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tables)
-    for name, table in tables.TABLES.items():
-        assert cal.read_correction(CASES / name / "cal_table.svh") == table
-    mixed = tables.TABLES["cal_table_mixed"]
-    assert len({tuple(row) for row in mixed}) == 4 and min(map(min, mixed)) == -64 and max(map(max, mixed)) == 63

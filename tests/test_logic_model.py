@@ -14,8 +14,7 @@ logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
 
 Phase, Setting, Word = logic.Phase, logic.Setting, logic.Word
-SETTING, LOW, HIGH, POWER = logic.ADDR_SETTING, logic.ADDR_TRIM_LOW, logic.ADDR_TRIM_HIGH, logic.ADDR_CONTROL
-CAL_LOW, CAL_HIGH = logic.ADDR_CAL_LOW, logic.ADDR_CAL_HIGH
+SETTING, LOW, HIGH, POWER = logic.ADDR_SETTING, logic.ADDR_TRIM_LOW, logic.ADDR_TRIM_HIGH, logic.ADDR_POWER
 
 
 # reference of the register file
@@ -60,53 +59,6 @@ def test_expected_settings_add_clip_and_keep_a_trim_and_fraction_per_range():
     ]
 
 
-def test_expected_settings_add_the_calibration_to_the_trim():
-    phases = [
-        Phase("high 54", ((SETTING, 64 + 54),)),
-        Phase("high trim -3, fraction +4", ((HIGH, logic.trim_word(-3, 4)),)),
-        Phase("high calibration +5, fraction -9", ((CAL_HIGH, logic.trim_word(5, -9)),)),
-        Phase("low calibration only", ((CAL_LOW, logic.trim_word(-60, 15)),)),
-        Phase("low 50", ((SETTING, 50),)),
-        Phase("status and reserved addresses change nothing", ((6, 0xFFF), (7, 0xFFF))),
-        Phase("high 63 with both, saturated", ((SETTING, 64 + 63), (HIGH, logic.trim_word(20, 0)))),
-    ]
-    assert logic.expected_settings(phases) == [
-        Setting("high", 54, 0, False),
-        Setting("high", 51, 4, False),
-        Setting("high", 56, -5, False),
-        Setting("high", 56, -5, False),
-        Setting("low", 0, 15, True),
-        Setting("low", 0, 15, True),
-        Setting("high", 63, -9, True),
-    ]
-
-
-def test_bench_phases_never_start_a_calibration():
-    writes = [(address, data) for phase in logic.PHASES for address, data in phase.writes]
-    assert all(data & 2 == 0 for address, data in writes if address == POWER)
-    assert {CAL_HIGH} <= {address for address, _ in writes}
-
-
-def test_ports_match_the_logic_in_order_and_width():
-    source = (ROOT / "rtl" / "biquad_ctrl.sv").read_text()
-    header = source[source.index("module biquad_ctrl ("):source.index(");")]
-    inputs, outputs = [], []
-    for line in header.splitlines():
-        words = line.replace(",", " ").split()
-        if not words or words[0] not in ("input", "output"):
-            continue
-        width = 1
-        if words[2].startswith("["):
-            high, low = words[2][1:-1].split(":")
-            width = int(high) - int(low) + 1
-        (inputs if words[0] == "input" else outputs).append((words[-1], width))
-    assert len(logic.INPUTS) == sum(width for _, width in inputs)
-    assert len(logic.OUTPUTS) == sum(width for _, width in outputs)
-    assert [name for name, _ in inputs][:3] == list(logic.INPUTS[:3]) and logic.INPUTS[-1] == "cal_out"
-    assert logic.OUTPUTS[:len(logic.WORD_LINES)] == logic.WORD_LINES
-    assert logic.OUTPUTS[-1] == "cal_clk"
-
-
 def test_bench_phases_cover_named_settings_fractions_saturations_and_power_down():
     expected = logic.expected_settings(logic.PHASES)
     named = {phase.target_hz: setting for phase, setting in zip(logic.PHASES, expected) if phase.target_hz}
@@ -137,7 +89,7 @@ def test_schedule_puts_each_write_on_a_rising_clock_edge():
     writes = []
     for rise in rises:
         if level_at(changes, "we", rise) and level_at(changes, "rst_n", rise):
-            address = sum(level_at(changes, f"a{bit}", rise) << bit for bit in range(3))
+            address = 2 * level_at(changes, "a1", rise) + level_at(changes, "a0", rise)
             data = sum(level_at(changes, f"w{bit}", rise) << bit for bit in range(12))
             writes.append((address, data))
     assert writes == [(HIGH, 0xA5A), (SETTING, 64 + 3), (LOW, 0x801)]

@@ -24,15 +24,12 @@ The analog core (biquad_core) and its control logic (biquad_ctrl) are separate m
 | man[7:0] | biquad_core | input | tail DAC mantissa of the four OTAs |
 | exp[2:0] | biquad_core | input | tail DAC exponent of the shared reference |
 | pd | biquad_core | input | power-down, active high |
-| cal_pd, cal_rng, cal_in_a, cal_in_b, cal_rst_a, cal_rst_b, cal_int_a, cal_int_b, cal_park, cal_swap, cal_clk | biquad_core | input | calibration controls from biquad_ctrl |
+| cal_pd, cal_rng, cal_in_a, cal_in_b, cal_rst_a, cal_rst_b, cal_int_a, cal_int_b, cal_park, cal_swap, cal_clk | biquad_core | input | start-up calibration controls; hold cal_pd high and the others low (the calibration logic is not part of biquad_ctrl yet) |
 | cal_out | biquad_core | output | the calibration comparator's decision |
 | vdd, vss | biquad_core | supply | 1.62 to 1.98 V |
 | clk, rst_n | biquad_ctrl | input | register clock, asynchronous active-low reset |
-| we, addr[2:0], wdata[11:0] | biquad_ctrl | input | register write port |
-| rdata[11:0] | biquad_ctrl | output | the register at addr |
+| we, addr[1:0], wdata[11:0] | biquad_ctrl | input | register write port |
 | rng, man[7:0], exp[2:0], pd | biquad_ctrl | output | control word of the core |
-| cal_* | biquad_ctrl | output and input | calibration controls to the core and cal_out from it |
-| busy, done, fail | biquad_ctrl | output | calibration status, as in the status register |
 | sat | biquad_ctrl | output | asserted when the trimmed code was clipped to 0 or 63, or the scaled mantissa to 255 |
 
 ## Programming
@@ -46,13 +43,9 @@ A write with `we` asserted loads `wdata` into the register at `addr` on the risi
 | 0 | setting | [6] range, [5:0] fine code | low range, code 32 | range and nominal fine code |
 | 1 | trim_low | [6:0] code offset, [11:7] fraction, both two's complement | 0 | trim of the low range |
 | 2 | trim_high | [6:0] code offset, [11:7] fraction, both two's complement | 0 | trim of the high range |
-| 3 | control | [0] pd, [1] start (reads 0), [3:2] calibration target, [4] clock (0 for 10 MHz, 1 for 8 MHz), [11:5] reserved (write 0) | 0 | power-down and calibration start |
-| 4 | cal_low | [6:0] code offset, [11:7] fraction, both two's complement | 0 | calibrated correction of the low range |
-| 5 | cal_high | [6:0] code offset, [11:7] fraction, both two's complement | 0 | calibrated correction of the high range |
-| 6 | status | [0] busy, [1] done, [2] fail, [3] aborted (read only) | 0 | calibration status |
-| 7 | reserved | reads 0 | | |
+| 3 | power | [0] pd, [11:1] reserved (write 0) | 0 | power-down |
 
-Every register reads back on `rdata` at its address. The code applied to the core is the fine code plus the selected range's trim offset and calibration offset, clipped to 0 to 63, and `sat` is asserted when it was clipped. The sum of the selected range's trim fraction and calibration fraction f (-32 to 30) then scales the law's mantissa by (256 + f) / 256, rounded half up. A product above 255 is halved with the exponent raised by one, and one below 128 is doubled with the exponent lowered, so the mantissa keeps its eight bits. At exponent 7 the mantissa clips to 255 (and `sat` is asserted), and at exponent 0 it may stay below 128. One fraction step is 0.39 % of tail current, finer than the mantissa's own step of 0.4 to 0.8 %, so neighbouring fractions can give the same word. Bits [11:7] of the setting register are ignored.
+The code applied to the core is the fine code plus the selected range's code offset, clipped to 0 to 63, and `sat` is asserted when it was clipped. The selected range's fraction f (-16 to 15) then scales the law's mantissa by (256 + f) / 256, rounded half up. A product above 255 is halved with the exponent raised by one, and one below 128 is doubled with the exponent lowered, so the mantissa keeps its eight bits. At exponent 7 the mantissa clips to 255 (and `sat` is asserted), and at exponent 0 it may stay below 128. One fraction step is 0.39 % of tail current, finer than the mantissa's own step of 0.4 to 0.8 %, so neighbouring fractions can give the same word. Bits [11:7] of the setting register are ignored.
 
 While pd is set, biquad_ctrl drives pd to the core and forces man and exp to zero, where the bit inverters leak least. Clearing pd restores the word from the registers on the same edge.
 

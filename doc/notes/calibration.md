@@ -2,6 +2,10 @@
 
 A trim holds only at the temperature where it was made, because the reference current is flat in temperature and gm follows mobility. The start-up calibration measures a replica's gm/C against the register clock where the part runs and writes a correction in codes and a fraction, so the filter holds its cutoff with no trim at test.
 
+## Status
+
+The analog blocks are in biquad_core (cal_replica, cal_ref, cal_switches and cal_comparator) and stay powered down, with their controls held idle by the benches. The comparator has its own bench and rows. The replica-to-cutoff table (rtl/cal_table.svh, `make cal-table`) and the Python reference of the search (thule_biquad/calibration.py) are here. The calibration engine in biquad_ctrl and the cal bench are not: a first engine ran the whole search under d_cosim and met every calibration row except the model check (results below), but its three combinational multipliers made the logic about 5,500 cells, against about 320, and the stock flow's detailed router was still at its third iteration, with 1,411 violations, after 15 minutes on one core. The engine waits for a datapath that shares one multiplier over a few cycles. Its rows and faults stand in signoff/pending.
+
 ## Method
 
 A replica ota_prog runs at the candidate DAC word on the filter's exponent gate vbt, so it follows the filter's OTAs in process, temperature and the exponent chain. Its own resistor string (cal_ref) gives the step and the reference levels, ratiometric to vdd. One decision takes these steps:
@@ -63,15 +67,15 @@ A decision at the 1 MHz target takes 20 cycles of word settling, a 40-cycle rese
 
 ## Failures met on the way
 
-**The comparator's first decision after an idle came out reversed.** In the cal bench's checks on the transistor blocks at tt, the 10 kHz search's last candidate left +0.31 mV on the capacitors and the comparator read a tie. The comparator alone on 8 pF showed the cause: after about 100 us without a clock, its first decision at +0.3 mV or -0.3 mV came out reversed, while a decision 0.5 us after another one was right, and 1 mV was right either way. The logic now clocks the comparator once and throws that result away before the direct and the swapped decisions of every candidate.
+**The comparator's first decision after an idle came out reversed.** In the cal bench's checks on the transistor blocks at tt, the 10 kHz search's last candidate left +0.31 mV on the capacitors and the comparator read a tie. The comparator alone on 8 pF showed the cause: after about 100 us without a clock, its first decision at +0.3 mV or -0.3 mV came out reversed, while a decision 0.5 us after another one was right, and 1 mV was right either way. The first engine therefore clocked the comparator once and threw that result away before the direct and the swapped decisions of every candidate, and the engine to come must do the same.
 
 **The correction table clipped where the 1 MHz target lands at ff_cold.** With a six-bit correction the table clipped at -32 from code 51 down, and ff_cold lands near code 47. The replica in the low range follows the word with a slightly steeper gm than the high-range filter, and N = 30 leaves the typical threshold 10 % above the target word, so the entry near code 54 is already -25. The correction is now seven bits (-64 to 63), and the 1 MHz row spans -48 to +40 without clipping (`make cal-table`).
 
-**The model's threshold missed by the string's own ratio.** The first model used ideal levels (vhi - vlo exactly ten times the step), and at tt its difference at the last candidates read 0.5 to 1 mV below the transistors, about 0.5 % of gm/C. The cal_ref string gives 4.98 rather than 5 at tt. The cal bench and `make cal-table` now take the levels from the transistor string at the corner.
+**The model's threshold missed by the string's own ratio.** The first model used ideal levels (vhi - vlo exactly ten times the step), and at tt its difference at the last candidates read 0.5 to 1 mV below the transistors, about 0.5 % of gm/C. The cal_ref string gives 4.98 rather than 5 at tt. `make cal-table` and the first engine's cal bench take the levels from the transistor string at the corner.
 
-**vcm moved 2.7 mV when the replica woke.** The replica's tail shares vbt, and its drains swing when it leaves power-down, which kicks vbt by 2 mV and the filter's tails with it. Precharging CA and CB during the first word's settling did not change that. vcm is back within 0.03 mV during the integrations, so the row holds the average over the integrations, and the bench prints the excursion beside it.
+**vcm moved 2.7 mV when the replica woke.** The replica's tail shares vbt, and its drains swing when it leaves power-down, which kicks vbt by 2 mV and the filter's tails with it. Precharging CA and CB during the first word's settling did not change that. vcm is back within 0.03 mV during the integrations, so the row holds the average over the integrations, and the first engine's bench printed the excursion beside it.
 
-**The model replica misses the transistors by up to 0.63 % of gm/C near exponent boundaries.** The cal bench holds the model's gm/C against the transistor blocks at each search's last two candidates, from the capacitors' difference, to 0.5 %. Three attempts, all in `signoff sim signoff/biquad.toml cal` at the four corners:
+**The model replica misses the transistors by up to 0.63 % of gm/C near exponent boundaries.** The first engine's cal bench held the model's gm/C against the transistor blocks at each search's last two candidates, from the capacitors' difference, to 0.5 %. Three attempts, all in `signoff sim signoff/biquad.toml cal` at the four corners:
 
 | Attempt | Worst model error | Where |
 |---|---|---|
@@ -79,4 +83,20 @@ A decision at the 1 MHz target takes 20 cycles of word settling, a 40-cycle rese
 | The string's levels read after the park, which loads vmid | 1.33 % | ss_cold |
 | Levels read in the middle of the first integration, five words four codes apart | 0.63 % | tt and ff_cold |
 
-The remaining error sits at the 100 kHz high-range and 10 kHz searches, whose last candidates lie just across an exponent boundary from the measured words, where the exponent chain steps gm by its own ratio. Interpolating only within one exponent is next. The row stays pending.
+The remaining error sits at the 100 kHz high-range and 10 kHz searches, whose last candidates lie just across an exponent boundary from the measured words, where the exponent chain steps gm by its own ratio. Interpolating only within one exponent is next. The row stays pending with the others.
+
+## Results of the first engine
+
+These are the cal bench's figures with the first engine (`signoff sim signoff/biquad.toml cal` at the four corners, on the tree of commit 38c0424, schematic calibration blocks and extracted ota_prog). The cutoff is taken by .ac at the word that the calibration wrote at 10 MHz.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | Row |
+|---|---|---|---|---|---|
+| 1 MHz target (%) | -0.03 | -3.09 | +1.23 | -0.03 | within 4 |
+| 100 kHz, high range (%) | +0.29 | -1.60 | +1.15 | -1.43 | within 4 |
+| 100 kHz, low range (%) | -0.18 | -1.91 | +0.31 | +0.44 | within 4 |
+| 10 kHz target (%) | +0.38 | -1.23 | +0.16 | -1.12 | within 4 |
+| search time at 10 MHz, 1 MHz and 10 kHz targets (ms) | 0.62, 3.12 | 0.60, 3.12 | 0.60, 3.51 | 0.62, 3.12 | at most 2 and 20 |
+| model replica's gm/C error at the last two candidates (%) | 0.63 | 0.23 | 0.63 | 0.47 | at most 0.5 |
+| vcm over the integrations, and its peak excursion (mV) | 0.02, 2.77 | 0.03, 0.65 | 0.01, 2.21 | 0.02, 1.58 | at most 1 (the first) |
+
+The comparator on the transistor blocks decided against the capacitors' difference only inside 0.5 mV, and no search failed. The ss_hot part's 1 MHz calibration reads -3.09 %, most of it the replica-to-filter ratio's drift between the nominal code and code 61, where that part lands.
