@@ -1,7 +1,6 @@
 * ac: cutoff and Q at the 1 MHz and 10 kHz settings and at the ends of the ranges
 .option num_threads=1
 .include $ROOT/cells/biquad_core.spice
-.include $ROOT/benches/cal_idle.inc
 .include $ROOT/rtl/fine_law.inc
 .include $ROOT/benches/setting.inc
 .include $ROOT/benches/nodeset.inc
@@ -9,8 +8,7 @@
 Vdd vdd 0 {vdd}
 Iref iref 0 5u
 
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd
-+ cal_pd cal_rng cal_in_a cal_in_b cal_rst_a cal_rst_b cal_int_a cal_int_b cal_park cal_swap cal_clk cal_out vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
 Vsig src vcm dc 0 ac 1
 Rsrc src vin 10k
 Cload vout 0 5p

@@ -1,7 +1,6 @@
 * pd: supply current in power-down and wake-up at the 1 MHz setting
 .option num_threads=1
 .include $ROOT/cells/biquad_core.spice
-.include $ROOT/benches/cal_idle.inc
 .include $ROOT/rtl/fine_law.inc
 .include $ROOT/benches/nodeset.inc
 
@@ -27,8 +26,7 @@ Vexp0 exp0 0 pwl(0 {vdd*bit(ew, 0)} {ton} {vdd*bit(ew, 0)} {ton+tedge} 0 {toff} 
 Vexp1 exp1 0 pwl(0 {vdd*bit(ew, 1)} {ton} {vdd*bit(ew, 1)} {ton+tedge} 0 {toff} 0 {toff+tedge} {vdd*bit(ew, 1)})
 Vexp2 exp2 0 pwl(0 {vdd*bit(ew, 2)} {ton} {vdd*bit(ew, 2)} {ton+tedge} 0 {toff} 0 {toff+tedge} {vdd*bit(ew, 2)})
 
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd
-+ cal_pd cal_rng cal_in_a cal_in_b cal_rst_a cal_rst_b cal_int_a cal_int_b cal_park cal_swap cal_clk cal_out vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
 Rsrc vcm vin 10k
 Cload vout 0 5p
 

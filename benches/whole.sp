@@ -1,7 +1,6 @@
 * whole: power-up, reset, 1 MHz setting written through biquad_ctrl, two tones through 10 kohm
 .option num_threads=1
 .include $ROOT/cells/biquad_core.spice
-.include $ROOT/benches/cal_idle.inc
 .include $ROOT/benches/nodeset.inc
 
 * supply and reference
@@ -50,8 +49,7 @@ Cwe we 0 5f
 .include $ROOT/benches/ctrl.inc
 
 * filter, input referred to the vcm pin
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd
-+ cal_pd cal_rng cal_in_a cal_in_b cal_rst_a cal_rst_b cal_int_a cal_int_b cal_park cal_swap cal_clk cal_out vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
 Vtone1 t1 vcm sin(0 25m 200k 0 0 0)
 Vtone2 src t1 sin(0 10m 5meg 0 0 0)
 Rsrc src vin 10k

@@ -1,7 +1,6 @@
 * whole_pd: 1 MHz setting, then power-down entered and left through the register port
 .option num_threads=1
 .include $ROOT/cells/biquad_core.spice
-.include $ROOT/benches/cal_idle.inc
 .include $ROOT/benches/nodeset.inc
 
 * supply, and a reference current that its own enable turns off with pd
@@ -50,8 +49,7 @@ Cwe we 0 5f
 
 .include $ROOT/benches/ctrl.inc
 
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd
-+ cal_pd cal_rng cal_in_a cal_in_b cal_rst_a cal_rst_b cal_int_a cal_int_b cal_park cal_swap cal_clk cal_out vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
 Rsrc vcm vin 10k
 Cload vout 0 5p
 

@@ -1,8 +1,6 @@
 * biquad_core: two-integrator loop of four ota_prog on grounded MIM arrays
 
-.subckt biquad_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd
-+ cal_pd cal_rng cal_in_a cal_in_b cal_rst_a cal_rst_b cal_int_a cal_int_b cal_park cal_swap cal_clk cal_out
-+ vdd vss
+.subckt biquad_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd vss
 
 * loop
 x_in   vin vcm x vbt rng man0 man1 man2 man3 man4 man5 man6 man7 pd vdd vss ota_prog
@@ -22,13 +20,6 @@ xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=17 m=17
 x_bias iref vbt exp0 exp1 exp2 ibuf pd vdd vss bias
 x_vcm  vcm pd vdd vss vcm_gen
 x_buf  y vout vout ibuf pd vdd vss buffer
-
-* calibration: a replica of ota_prog on the filter's DAC word and vbt, its own
-* string, switches and comparator, none of them on vcm or in the signal path
-x_cref vhi vstep vmid vlo cal_pd vdd vss cal_ref
-x_csw  rinp rinn rout ca cb vstep vmid vhi vlo cal_in_a cal_in_b cal_rst_a cal_rst_b cal_int_a cal_int_b cal_park vdd vss cal_switches
-x_crep rinp rinn rout ca cb vbt cal_rng man0 man1 man2 man3 man4 man5 man6 man7 cal_pd vdd vss cal_replica
-x_ccmp ca cb cal_swap cal_clk cal_out cal_pd vdd vss cal_comparator
 
 * estimated wire loads between the blocks, which are not drawn
 * x, y and vbt run mostly inside the drawn OTAs, whose extracted netlist now

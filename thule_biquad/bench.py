@@ -10,7 +10,7 @@ from . import law as fine_law
 from . import trim
 from .measure import MeasurementError, cutoff, read_wrdata
 
-CELLS = ("ota_prog", "bias", "vcm_gen", "buffer", "cal_ref", "cal_switches", "cal_replica", "cal_comparator")
+CELLS = ("ota_prog", "bias", "vcm_gen", "buffer")
 OP_LIMIT = 0.05
 # drawn cells: their extracted netlists (make layout), as signoff hands them over
 DRAWN = {"ota_prog": "build/layout/ota_prog.spice"}
@@ -70,8 +70,7 @@ def netlists():
     """
     top = root()
     return [cell_netlist(name) for name in CELLS] + [top / "cells" / "biquad_core.spice",
-                                                     top / "benches" / "setting.inc",
-                                                     top / "benches" / "cal_idle.inc"]
+                                                     top / "benches" / "setting.inc"]
 
 
 def cell_netlist(name):
@@ -132,27 +131,22 @@ set wr_vecnames
 """
 
 
-def filter_deck(title, header, netlist, control, calibration=None):
-    """The filter with its bench source and load, around a .control section.
-
-    calibration holds sources of the calibration lines, which are otherwise idle.
-    """
+def filter_deck(title, header, netlist, control):
+    """The filter with its bench source and load, around a .control section."""
     top = root()
-    calibration = calibration or f".include {top}/benches/cal_idle.inc\n"
     return f"""* {title}
 .include {header}
 .include {netlist}
 .option num_threads=1
 .include {top}/cells/biquad_core.spice
-{calibration}.include {top}/rtl/fine_law.inc
+.include {top}/rtl/fine_law.inc
 .include {top}/benches/setting.inc
 .include {top}/benches/nodeset.inc
 
 Vdd vdd 0 {{vdd}}
 Iref iref 0 5u
 
-x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd
-+ cal_pd cal_rng cal_in_a cal_in_b cal_rst_a cal_rst_b cal_int_a cal_int_b cal_park cal_swap cal_clk cal_out vdd 0 biquad_core
+x_core vin vout vcm iref rng man0 man1 man2 man3 man4 man5 man6 man7 exp0 exp1 exp2 pd vdd 0 biquad_core
 Vsig src vcm dc 0 ac 1 sin(0 {{amp}} {{ftone}} 0 0 0)
 Rsrc src vin 10k
 Cload vout 0 5p
@@ -186,11 +180,6 @@ def label(setting):
 def select(rng, code, fraction=0):
     """Control lines that apply one setting and log its operating point to op.txt."""
     man, exp = word(code, fraction)
-    return select_word(rng, man, exp, code)
-
-
-def select_word(rng, man, exp, code):
-    """Control lines that apply a DAC word in a range and log its operating point under code's label."""
     return (f"alterparam rngp = {1 if rng == 'high' else 0}\n"
             f"alterparam manp = {man}\n"
             f"alterparam expp = {exp}\n"
@@ -202,14 +191,10 @@ def select_word(rng, man, exp, code):
             "destroy all\n")
 
 
-def ac_lines(rng, code, output, points=100, below=30.0, above=6.0, fraction=0, dac_word=None):
-    """Control lines for an .ac sweep around a setting's cutoff, written to output.
-
-    dac_word (man, exp) replaces the setting's word, for a word that the logic wrote.
-    """
+def ac_lines(rng, code, output, points=100, below=30.0, above=6.0, fraction=0):
+    """Control lines for an .ac sweep around a setting's cutoff, written to output."""
     fc = nominal_cutoff(rng, code)
-    lines = select(rng, code, fraction) if dac_word is None else select_word(rng, *dac_word, code)
-    return (lines
+    return (select(rng, code, fraction)
             + f"ac dec {points} {fc / below:.6g} {fc * above:.6g}\n"
             + f"wrdata {output} v(vout) v(vin)\n")
 

@@ -7,6 +7,8 @@ from typing import NamedTuple
 from . import bench
 from .measure import MeasurementError, read_wrdata
 
+# the calibration blocks, beside the filter's cells
+CAL_CELLS = ("cal_ref", "cal_switches", "cal_replica", "cal_comparator")
 TCLK = 100e-9
 SETTLE = 30e-6
 EDGE = 1e-9

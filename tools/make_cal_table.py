@@ -25,7 +25,7 @@ def replica_point(header, netlist, scratch, target, code):
 
 try:
     with tempfile.TemporaryDirectory() as scratch:
-        header, netlist = bench.typical_folder(scratch, bench.CELLS)
+        header, netlist = bench.typical_folder(scratch, bench.CELLS + replica.CAL_CELLS)
         # every fourth code around each target's nominal code, one ngspice run a worker
         runs = [(target, code) for target in replica.CAL_TARGETS
                 for code in sorted({min(max(target.code + offset, 0), 63) for offset in SPAN})]

@@ -16,11 +16,11 @@ thule-biquad is a digitally programmable second-order gm-C Butterworth lowpass (
 | bias | cells/bias.spice | exponent reference of the tail DAC (vbt), shared by the four OTAs, and 5 uA to the buffer, from IREF = 5 uA |
 | vcm_gen | cells/vcm_gen.spice | vcm = 0.68 vdd from res_high_po, MIM decoupled |
 | buffer | cells/buffer.spice | two-stage Miller buffer, level-shifted load, NMOS second stage |
-| cal_replica | cells/cal_replica.spice | ota_prog on the filter's DAC word and vbt, with its two 8.1 pF integrating capacitors |
+| cal_replica | cells/cal_replica.spice | ota_prog on the filter's DAC word and vbt, with its two 8.1 pF integrating capacitors; the calibration cells are not in biquad_core yet (doc/notes/calibration.md) |
 | cal_ref | cells/cal_ref.spice | the calibration's step and reference levels from res_high_po units, ratiometric to vdd |
 | cal_switches | cells/cal_switches.spice | the replica's input, integration, park and reset switches |
 | cal_comparator | cells/cal_comparator.spice | input chopper, StrongARM latch and set-reset latch |
-| biquad_core | cells/biquad_core.spice | the filter and its calibration blocks (powered down until the calibration logic drives them), included by the decks |
+| biquad_core | cells/biquad_core.spice | the filter, included by the decks |
 | biquad_ctrl | rtl/biquad_ctrl.sv | control registers, trim adders, fine law, trim fraction, power-down bit |
 | model | model/ota.va, model/buffer.va, model/biquad.spice | Verilog-A transconductor and buffer, and the filter built from them, with parameters fitted per code and corner from ota_prog and the buffer alone |
 

@@ -24,8 +24,6 @@ The analog core (biquad_core) and its control logic (biquad_ctrl) are separate m
 | man[7:0] | biquad_core | input | tail DAC mantissa of the four OTAs |
 | exp[2:0] | biquad_core | input | tail DAC exponent of the shared reference |
 | pd | biquad_core | input | power-down, active high |
-| cal_pd, cal_rng, cal_in_a, cal_in_b, cal_rst_a, cal_rst_b, cal_int_a, cal_int_b, cal_park, cal_swap, cal_clk | biquad_core | input | start-up calibration controls; hold cal_pd high and the others low (the calibration logic is not part of biquad_ctrl yet) |
-| cal_out | biquad_core | output | the calibration comparator's decision |
 | vdd, vss | biquad_core | supply | 1.62 to 1.98 V |
 | clk, rst_n | biquad_ctrl | input | register clock, asynchronous active-low reset |
 | we, addr[1:0], wdata[11:0] | biquad_ctrl | input | register write port |

@@ -4,7 +4,11 @@ A trim holds only at the temperature where it was made, because the reference cu
 
 ## Status
 
-The analog blocks are in biquad_core (cal_replica, cal_ref, cal_switches and cal_comparator) and stay powered down, with their controls held idle by the benches. The comparator has its own bench and rows. The replica-to-cutoff table (rtl/cal_table.svh, `make cal-table`) and the Python reference of the search (thule_biquad/calibration.py) are here. The calibration engine in biquad_ctrl and the cal bench are not: a first engine ran the whole search under d_cosim and met every calibration row except the model check (results below), but its three combinational multipliers made the logic about 5,500 cells, against about 320, and the stock flow's detailed router was still at its third iteration, with 1,411 violations, after 15 minutes on one core. The engine waits for a datapath that shares one multiplier over a few cycles. Its rows and faults stand in signoff/pending.
+The analog blocks are cells of their own (cal_replica, cal_ref, cal_switches and cal_comparator) with block benches, and the comparator has its rows. The replica-to-cutoff table (rtl/cal_table.svh, `make cal-table`) and the Python reference of the search (thule_biquad/calibration.py) are here. Three things are not yet:
+
+- The blocks are not in biquad_core. Placed there and powered down, they raised the supply current at code 55 from 0.593 to 0.600027 mA at tt (clean-clone CI of commit 5a93999), over the 0.6 mA row, because the replica's follower sinks sit on the shared vbt and keep drawing about 7 uA while only the replica is powered down. The replica needs its own gate on vbt that its power-down pulls to vss.
+- The calibration engine in biquad_ctrl. A first engine ran the whole search under d_cosim and met every calibration row except the model check (results below), but its three combinational multipliers made the logic about 5,500 cells, against about 320, and the stock flow's detailed router was still at its third iteration, with 1,411 violations, after 15 minutes on one core (clean-clone CI of commit 38c0424, stopped). It waits for a datapath that shares one multiplier over a few cycles.
+- The cal bench, which needs both. Its rows and faults stand in signoff/pending.
 
 ## Method
 
@@ -87,7 +91,7 @@ The remaining error sits at the 100 kHz high-range and 10 kHz searches, whose la
 
 ## Results of the first engine
 
-These are the cal bench's figures with the first engine (`signoff sim signoff/biquad.toml cal` at the four corners, on the tree of commit 38c0424, schematic calibration blocks and extracted ota_prog). The cutoff is taken by .ac at the word that the calibration wrote at 10 MHz.
+These are the cal bench's figures with the first engine and the blocks in biquad_core (`signoff sim signoff/biquad.toml cal` at the four corners, on the tree of commit 38c0424 with its final table, schematic calibration blocks and extracted ota_prog). The cutoff is taken by .ac at the word that the calibration wrote at 10 MHz.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Row |
 |---|---|---|---|---|---|

@@ -9,56 +9,52 @@ Flicker is the 1/f term and thermal is every other term (channel, terminal and b
 
 ## ss_cold (ss, 1.62 V, -40 C, res and cap high), 1 MHz setting (high range, fine code 54)
 
-Integrated from 10.22 Hz to the cutoff of 1022 kHz, where the sweep ends. The total is 115 uV rms, and flicker is 47.3 % of its power.
+Integrated from 10.22 Hz to the cutoff of 1022 kHz, where the sweep ends. The total is 115 uV rms, and flicker is 47.1 % of its power.
 
 | Block | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_int1 | 50.7 | 41 | 65.2 | 32.38 |
-| x_in | 50.5 | 41 | 65.1 | 32.32 |
-| x_damp | 19.8 | 32.1 | 37.7 | 10.84 |
-| x_int2 | 19.8 | 32.1 | 37.7 | 10.83 |
-| x_bias | 11.2 | 27.5 | 29.7 | 6.74 |
-| x_buf | 13.3 | 20.6 | 24.5 | 4.59 |
-| x_vcm | 0.0107 | 13.5 | 13.5 | 1.39 |
-| bench | 0 | 10.9 | 10.9 | 0.91 |
-| x_crep | 0.00121 | 0.96 | 0.96 | 0.01 |
-| x_cref | 6.48e-13 | 0.000144 | 0.000144 | 0.00 |
-| x_csw | 5.67e-13 | 6.2e-06 | 6.2e-06 | 0.00 |
-| x_ccmp | 1.27e-19 | 1.04e-15 | 1.04e-15 | 0.00 |
+| x_int1 | 50.7 | 41 | 65.2 | 32.21 |
+| x_in | 50.5 | 41 | 65.1 | 32.14 |
+| x_damp | 19.8 | 32.1 | 37.7 | 10.78 |
+| x_int2 | 19.8 | 32.1 | 37.7 | 10.76 |
+| x_bias | 11.6 | 28.7 | 30.9 | 7.26 |
+| x_buf | 13.3 | 20.6 | 24.5 | 4.57 |
+| x_vcm | 0.0107 | 13.5 | 13.5 | 1.38 |
+| bench | 0 | 10.9 | 10.9 | 0.90 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_int1.xn3_out | 26.9 | 20.8 | 34 | 8.81 |
-| x_int1.xn3_in | 26.8 | 20.7 | 33.9 | 8.78 |
-| x_in.xn3_out | 26.8 | 20.7 | 33.9 | 8.75 |
-| x_in.xn3_in | 26.7 | 20.7 | 33.8 | 8.72 |
-| x_in.xm1 | 19.5 | 11.1 | 22.4 | 3.83 |
-| x_int1.xm1 | 19.2 | 10.8 | 22.1 | 3.71 |
-| x_int1.xm2 | 18.8 | 10.4 | 21.5 | 3.54 |
-| x_in.xm2 | 18.5 | 10 | 21.1 | 3.38 |
-| x_damp.xn3_out | 10.8 | 16.2 | 19.5 | 2.90 |
-| x_damp.xn3_in | 10.8 | 16.2 | 19.5 | 2.89 |
-| x_int2.xn3_out | 10.8 | 16.2 | 19.4 | 2.88 |
-| x_int2.xn3_in | 10.7 | 16.2 | 19.4 | 2.87 |
-| x_bias.xne0_fix | 4.39 | 18.8 | 19.3 | 2.85 |
-| x_buf.xm1 | 8.25 | 13.5 | 15.8 | 1.91 |
+| x_int1.xn3_out | 26.9 | 20.8 | 34 | 8.76 |
+| x_int1.xn3_in | 26.8 | 20.7 | 33.9 | 8.73 |
+| x_in.xn3_out | 26.8 | 20.7 | 33.9 | 8.70 |
+| x_in.xn3_in | 26.7 | 20.7 | 33.8 | 8.67 |
+| x_in.xm1 | 19.5 | 11.1 | 22.4 | 3.81 |
+| x_int1.xm1 | 19.2 | 10.8 | 22 | 3.69 |
+| x_int1.xm2 | 18.8 | 10.4 | 21.5 | 3.52 |
+| x_in.xm2 | 18.5 | 10 | 21.1 | 3.37 |
+| x_bias.xne0_fix | 4.49 | 19.6 | 20.1 | 3.06 |
+| x_damp.xn3_out | 10.8 | 16.2 | 19.5 | 2.88 |
+| x_damp.xn3_in | 10.8 | 16.2 | 19.5 | 2.87 |
+| x_int2.xn3_out | 10.7 | 16.2 | 19.4 | 2.87 |
+| x_int2.xn3_in | 10.7 | 16.2 | 19.4 | 2.86 |
+| x_buf.xm1 | 8.25 | 13.5 | 15.8 | 1.90 |
 | x_buf.xm2 | 8.24 | 13.4 | 15.8 | 1.89 |
 | x_in.xp1_in | 8.53 | 11.1 | 14 | 1.49 |
-| x_in.xp1_out | 8.44 | 11.1 | 14 | 1.49 |
-| x_int1.xp1_in | 8.51 | 11.1 | 14 | 1.49 |
-| x_int1.xp1_out | 8.42 | 11.1 | 14 | 1.49 |
-| x_int1.xp2_in | 8.49 | 11 | 13.9 | 1.48 |
-| x_in.xp2_in | 8.46 | 11 | 13.9 | 1.47 |
-| x_int1.xp2_out | 8.2 | 11.1 | 13.8 | 1.44 |
-| x_in.xp2_out | 8.18 | 11 | 13.7 | 1.44 |
-| x_bias.xna_fix | 9.66 | 8.65 | 13 | 1.28 |
-| x_bias.xnref | 2.68 | 11.4 | 11.7 | 1.04 |
-| x_bias.xpd | 1.1 | 11.4 | 11.4 | 1.00 |
-| x_int2.xm1 | 7.76 | 8.37 | 11.4 | 0.99 |
-| x_damp.xm1 | 7.65 | 8.27 | 11.3 | 0.97 |
-| x_damp.xm2 | 7.62 | 8.25 | 11.2 | 0.96 |
+| x_in.xp1_out | 8.44 | 11.1 | 14 | 1.48 |
+| x_int1.xp1_in | 8.51 | 11.1 | 14 | 1.48 |
+| x_int1.xp1_out | 8.42 | 11.1 | 14 | 1.48 |
+| x_int1.xp2_in | 8.48 | 11 | 13.9 | 1.47 |
+| x_in.xp2_in | 8.46 | 11 | 13.9 | 1.46 |
+| x_int1.xp2_out | 8.2 | 11 | 13.8 | 1.44 |
+| x_in.xp2_out | 8.18 | 11 | 13.7 | 1.43 |
+| x_bias.xna_fix | 10 | 9.18 | 13.6 | 1.40 |
+| x_bias.xnref | 2.74 | 11.8 | 12.1 | 1.11 |
+| x_bias.xpd | 1.12 | 11.8 | 11.9 | 1.07 |
+| x_int2.xm1 | 7.75 | 8.37 | 11.4 | 0.99 |
+| x_damp.xm1 | 7.65 | 8.26 | 11.3 | 0.96 |
+| x_damp.xm2 | 7.62 | 8.24 | 11.2 | 0.96 |
 | x_int2.xm2 | 7.53 | 8.17 | 11.1 | 0.94 |
-| 526 others | | | 41.8 | 13.30 |
+| 353 others | | | 41.8 | 13.27 |
 
 ## ss_cold (ss, 1.62 V, -40 C, res and cap high), 10 kHz setting (low range, fine code 9)
 
@@ -74,10 +70,6 @@ Integrated from 10.07 Hz to the cutoff of 9.843 kHz, where the sweep ends. The t
 | x_vcm | 0.00937 | 3.9 | 3.9 | 0.65 |
 | bench | 0 | 1.05 | 1.05 | 0.05 |
 | x_bias | 0.418 | 0.444 | 0.609 | 0.02 |
-| x_crep | 1.14e-07 | 0.000253 | 0.000253 | 0.00 |
-| x_cref | 9.66e-16 | 2.33e-08 | 2.33e-08 | 0.00 |
-| x_csw | 5.83e-16 | 9.81e-10 | 9.81e-10 | 0.00 |
-| x_ccmp | 1.32e-22 | 4.15e-21 | 4.15e-21 | 0.00 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
@@ -111,60 +103,56 @@ Integrated from 10.07 Hz to the cutoff of 9.843 kHz, where the sweep ends. The t
 | x_buf.xm3 | 2.46 | 0.469 | 2.51 | 0.27 |
 | x_int1.xp1_x | 1.71 | 1.67 | 2.39 | 0.25 |
 | x_in.xp2_x | 1.71 | 1.67 | 2.39 | 0.25 |
-| 526 others | | | 8.47 | 3.09 |
+| 353 others | | | 8.47 | 3.09 |
 
 ## tt (tt, 1.8 V, 27 C), 1 MHz setting (high range, fine code 54)
 
-Integrated from 10.03 Hz to the cutoff of 1003 kHz, where the sweep ends. The total is 139 uV rms, and flicker is 40.3 % of its power.
+Integrated from 10.03 Hz to the cutoff of 1003 kHz, where the sweep ends. The total is 139 uV rms, and flicker is 40.0 % of its power.
 
 | Block | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_in | 56.5 | 52.1 | 76.9 | 30.69 |
-| x_int1 | 56.4 | 52 | 76.7 | 30.54 |
-| x_int2 | 22.2 | 40.9 | 46.5 | 11.23 |
-| x_damp | 22.1 | 40.8 | 46.4 | 11.18 |
-| x_bias | 14.1 | 41 | 43.4 | 9.77 |
-| x_buf | 14 | 25.8 | 29.4 | 4.48 |
-| x_vcm | 0.00735 | 16 | 16 | 1.33 |
+| x_in | 56.5 | 52.1 | 76.9 | 30.43 |
+| x_int1 | 56.4 | 51.9 | 76.7 | 30.28 |
+| x_int2 | 22.2 | 40.8 | 46.5 | 11.12 |
+| x_damp | 22.1 | 40.8 | 46.4 | 11.08 |
+| x_bias | 14.6 | 42.8 | 45.2 | 10.54 |
+| x_buf | 14 | 25.8 | 29.4 | 4.44 |
+| x_vcm | 0.00735 | 16 | 16 | 1.32 |
 | bench | 0 | 12.3 | 12.3 | 0.78 |
-| x_crep | 0.00124 | 0.712 | 0.712 | 0.00 |
-| x_cref | 6.75e-07 | 0.00123 | 0.00123 | 0.00 |
-| x_csw | 1.15e-09 | 5.45e-05 | 5.45e-05 | 0.00 |
-| x_ccmp | 1.76e-17 | 4.62e-14 | 4.62e-14 | 0.00 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_in.xn3_out | 30 | 26.6 | 40.2 | 8.37 |
-| x_in.xn3_in | 30 | 26.6 | 40.1 | 8.35 |
-| x_int1.xn3_out | 29.9 | 26.6 | 40 | 8.32 |
-| x_int1.xn3_in | 29.9 | 26.6 | 40 | 8.30 |
-| x_bias.xne0_fix | 5.36 | 28 | 28.5 | 4.21 |
-| x_in.xm1 | 21.2 | 13.7 | 25.3 | 3.32 |
-| x_int1.xm1 | 20.9 | 13.3 | 24.8 | 3.19 |
-| x_int1.xm2 | 20.5 | 12.9 | 24.2 | 3.05 |
-| x_int2.xn3_out | 12.1 | 20.9 | 24.2 | 3.03 |
-| x_int2.xn3_in | 12.1 | 20.9 | 24.1 | 3.02 |
-| x_damp.xn3_out | 12.1 | 20.8 | 24.1 | 3.01 |
-| x_damp.xn3_in | 12.1 | 20.8 | 24.1 | 3.01 |
-| x_in.xm2 | 20.2 | 12.3 | 23.6 | 2.89 |
-| x_buf.xm1 | 8.67 | 17 | 19.1 | 1.89 |
-| x_buf.xm2 | 8.53 | 16.7 | 18.8 | 1.83 |
-| x_bias.xna_fix | 12.3 | 14 | 18.6 | 1.80 |
-| x_bias.xnref | 3.25 | 17 | 17.3 | 1.55 |
-| x_in.xp2_out | 10 | 14 | 17.2 | 1.53 |
-| x_int1.xp2_out | 9.99 | 13.9 | 17.2 | 1.53 |
-| x_int1.xp1_out | 9.85 | 13.9 | 17.1 | 1.51 |
-| x_in.xp1_out | 9.82 | 13.9 | 17 | 1.51 |
-| x_in.xp2_in | 9.76 | 13.9 | 17 | 1.49 |
-| x_int1.xp1_in | 9.76 | 13.9 | 16.9 | 1.49 |
-| x_int1.xp2_in | 9.73 | 13.8 | 16.9 | 1.49 |
-| x_in.xp1_in | 9.73 | 13.8 | 16.9 | 1.49 |
-| x_bias.xpd | 1.42 | 16.1 | 16.2 | 1.36 |
-| x_int2.xm1 | 8.53 | 10.4 | 13.4 | 0.94 |
-| x_damp.xm2 | 8.35 | 10.2 | 13.2 | 0.91 |
-| x_damp.xm1 | 8.4 | 10.2 | 13.2 | 0.91 |
-| x_int2.xm2 | 8.24 | 10.1 | 13 | 0.88 |
-| 526 others | | | 51.6 | 13.81 |
+| x_in.xn3_out | 30 | 26.6 | 40.1 | 8.30 |
+| x_in.xn3_in | 30 | 26.6 | 40.1 | 8.28 |
+| x_int1.xn3_out | 29.9 | 26.6 | 40 | 8.25 |
+| x_int1.xn3_in | 29.9 | 26.5 | 40 | 8.23 |
+| x_bias.xne0_fix | 5.48 | 29.1 | 29.6 | 4.52 |
+| x_in.xm1 | 21.2 | 13.7 | 25.3 | 3.29 |
+| x_int1.xm1 | 20.9 | 13.3 | 24.8 | 3.16 |
+| x_int1.xm2 | 20.5 | 12.9 | 24.2 | 3.03 |
+| x_int2.xn3_out | 12.1 | 20.9 | 24.1 | 3.00 |
+| x_int2.xn3_in | 12.1 | 20.9 | 24.1 | 3.00 |
+| x_damp.xn3_out | 12.1 | 20.8 | 24.1 | 2.99 |
+| x_damp.xn3_in | 12.1 | 20.8 | 24.1 | 2.98 |
+| x_in.xm2 | 20.2 | 12.3 | 23.6 | 2.87 |
+| x_bias.xna_fix | 12.7 | 14.9 | 19.6 | 1.98 |
+| x_buf.xm1 | 8.67 | 17 | 19.1 | 1.87 |
+| x_buf.xm2 | 8.53 | 16.7 | 18.8 | 1.82 |
+| x_bias.xnref | 3.32 | 17.7 | 18 | 1.66 |
+| x_in.xp2_out | 10 | 14 | 17.2 | 1.52 |
+| x_int1.xp2_out | 9.99 | 13.9 | 17.1 | 1.51 |
+| x_int1.xp1_out | 9.85 | 13.9 | 17.1 | 1.50 |
+| x_in.xp1_out | 9.82 | 13.9 | 17 | 1.49 |
+| x_in.xp2_in | 9.76 | 13.9 | 17 | 1.48 |
+| x_int1.xp1_in | 9.76 | 13.8 | 16.9 | 1.48 |
+| x_int1.xp2_in | 9.73 | 13.8 | 16.9 | 1.47 |
+| x_in.xp1_in | 9.73 | 13.8 | 16.9 | 1.47 |
+| x_bias.xpd | 1.44 | 16.8 | 16.9 | 1.46 |
+| x_int2.xm1 | 8.52 | 10.4 | 13.4 | 0.93 |
+| x_damp.xm2 | 8.35 | 10.2 | 13.2 | 0.90 |
+| x_damp.xm1 | 8.39 | 10.2 | 13.2 | 0.90 |
+| x_int2.xm2 | 8.23 | 10.1 | 13 | 0.87 |
+| 353 others | | | 51.7 | 13.77 |
 
 ## tt (tt, 1.8 V, 27 C), 10 kHz setting (low range, fine code 9)
 
@@ -180,10 +168,6 @@ Integrated from 10 Hz to the cutoff of 10.24 kHz, where the sweep ends. The tota
 | x_vcm | 0.0064 | 4.32 | 4.32 | 0.60 |
 | bench | 0 | 1.21 | 1.21 | 0.05 |
 | x_bias | 0.552 | 0.686 | 0.88 | 0.03 |
-| x_crep | 2.71e-07 | 0.000394 | 0.000394 | 0.00 |
-| x_cref | 1.03e-09 | 2.14e-07 | 2.14e-07 | 0.00 |
-| x_csw | 1.28e-12 | 9.37e-09 | 9.37e-09 | 0.00 |
-| x_ccmp | 6.14e-19 | 1.69e-17 | 1.7e-17 | 0.00 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
@@ -217,60 +201,56 @@ Integrated from 10 Hz to the cutoff of 10.24 kHz, where the sweep ends. The tota
 | x_in.xp2_x | 1.82 | 2.17 | 2.83 | 0.26 |
 | x_int1.xp1_x | 1.82 | 2.16 | 2.83 | 0.26 |
 | x_int1.xp2_x | 1.79 | 2.16 | 2.8 | 0.25 |
-| 526 others | | | 10.1 | 3.30 |
+| 353 others | | | 10.1 | 3.30 |
 
 ## ss_hot (ss, 1.62 V, 85 C, res and cap high), 1 MHz setting (high range, fine code 54)
 
-Integrated from 10.18 Hz to the cutoff of 754.5 kHz, where the sweep ends. The total is 140 uV rms, and flicker is 40.3 % of its power.
+Integrated from 10.18 Hz to the cutoff of 754.4 kHz, where the sweep ends. The total is 140 uV rms, and flicker is 40.1 % of its power.
 
 | Block | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_in | 57.2 | 53.2 | 78.2 | 31.18 |
-| x_int1 | 57.1 | 53.1 | 78 | 31.05 |
-| x_int2 | 22.2 | 41.4 | 47 | 11.27 |
-| x_damp | 22.2 | 41.4 | 46.9 | 11.23 |
-| x_bias | 12.7 | 38.7 | 40.7 | 8.46 |
-| x_buf | 14.4 | 26.9 | 30.5 | 4.75 |
+| x_in | 57.2 | 53.2 | 78.2 | 30.98 |
+| x_int1 | 57.1 | 53.1 | 78 | 30.85 |
+| x_int2 | 22.2 | 41.4 | 47 | 11.19 |
+| x_damp | 22.1 | 41.3 | 46.9 | 11.16 |
+| x_bias | 13.1 | 40.2 | 42.3 | 9.06 |
+| x_buf | 14.4 | 26.9 | 30.5 | 4.72 |
 | x_vcm | 0.00853 | 16.5 | 16.5 | 1.38 |
 | bench | 0 | 11.5 | 11.5 | 0.67 |
-| x_crep | 0.00105 | 0.754 | 0.754 | 0.00 |
-| x_cref | 2.5e-06 | 0.00292 | 0.00292 | 0.00 |
-| x_csw | 8.55e-09 | 0.000153 | 0.000153 | 0.00 |
-| x_ccmp | 2.53e-16 | 1.95e-13 | 1.95e-13 | 0.00 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_in.xn3_out | 30.3 | 27 | 40.6 | 8.41 |
-| x_in.xn3_in | 30.3 | 26.9 | 40.5 | 8.38 |
-| x_int1.xn3_out | 30.2 | 26.9 | 40.5 | 8.37 |
-| x_int1.xn3_in | 30.2 | 26.9 | 40.4 | 8.34 |
-| x_bias.xne0_fix | 4.9 | 26.5 | 27 | 3.71 |
-| x_in.xm1 | 20.9 | 14.1 | 25.2 | 3.24 |
-| x_int1.xm1 | 20.6 | 13.7 | 24.8 | 3.14 |
-| x_int1.xm2 | 20.3 | 13.4 | 24.3 | 3.01 |
-| x_int2.xn3_out | 12.2 | 21 | 24.2 | 3.00 |
-| x_int2.xn3_in | 12.1 | 20.9 | 24.2 | 2.99 |
-| x_damp.xn3_out | 12.1 | 20.9 | 24.2 | 2.99 |
-| x_damp.xn3_in | 12.1 | 20.9 | 24.2 | 2.98 |
-| x_in.xm2 | 20 | 12.8 | 23.7 | 2.88 |
-| x_buf.xm1 | 8.85 | 17.6 | 19.7 | 1.99 |
-| x_buf.xm2 | 8.8 | 17.5 | 19.6 | 1.96 |
-| x_in.xp2_out | 10.7 | 14.4 | 17.9 | 1.64 |
-| x_int1.xp2_out | 10.7 | 14.4 | 17.9 | 1.63 |
-| x_int1.xp1_out | 10.6 | 14.4 | 17.8 | 1.62 |
-| x_in.xp1_out | 10.5 | 14.3 | 17.8 | 1.62 |
-| x_int1.xp1_in | 10.5 | 14.3 | 17.7 | 1.60 |
-| x_in.xp2_in | 10.5 | 14.3 | 17.7 | 1.60 |
-| x_in.xp1_in | 10.5 | 14.2 | 17.7 | 1.60 |
-| x_int1.xp2_in | 10.5 | 14.2 | 17.7 | 1.59 |
-| x_bias.xna_fix | 10.9 | 12.9 | 16.9 | 1.45 |
-| x_bias.xnref | 2.97 | 16.1 | 16.4 | 1.37 |
-| x_bias.xpd | 1.38 | 15.2 | 15.2 | 1.18 |
-| x_int2.xm1 | 8.34 | 10.6 | 13.5 | 0.93 |
-| x_damp.xm1 | 8.23 | 10.5 | 13.3 | 0.91 |
+| x_in.xn3_out | 30.3 | 27 | 40.6 | 8.35 |
+| x_in.xn3_in | 30.3 | 26.9 | 40.5 | 8.33 |
+| x_int1.xn3_out | 30.2 | 26.9 | 40.5 | 8.31 |
+| x_int1.xn3_in | 30.2 | 26.9 | 40.4 | 8.29 |
+| x_bias.xne0_fix | 5 | 27.5 | 27.9 | 3.96 |
+| x_in.xm1 | 20.9 | 14.1 | 25.2 | 3.22 |
+| x_int1.xm1 | 20.6 | 13.7 | 24.8 | 3.12 |
+| x_int1.xm2 | 20.3 | 13.4 | 24.3 | 2.99 |
+| x_int2.xn3_out | 12.2 | 21 | 24.2 | 2.98 |
+| x_int2.xn3_in | 12.1 | 20.9 | 24.2 | 2.97 |
+| x_damp.xn3_out | 12.1 | 20.9 | 24.2 | 2.97 |
+| x_damp.xn3_in | 12.1 | 20.9 | 24.1 | 2.96 |
+| x_in.xm2 | 20 | 12.8 | 23.7 | 2.86 |
+| x_buf.xm1 | 8.85 | 17.6 | 19.7 | 1.97 |
+| x_buf.xm2 | 8.8 | 17.5 | 19.6 | 1.94 |
+| x_in.xp2_out | 10.7 | 14.4 | 17.9 | 1.63 |
+| x_int1.xp2_out | 10.7 | 14.3 | 17.9 | 1.62 |
+| x_int1.xp1_out | 10.6 | 14.4 | 17.8 | 1.61 |
+| x_in.xp1_out | 10.5 | 14.3 | 17.8 | 1.61 |
+| x_int1.xp1_in | 10.5 | 14.3 | 17.7 | 1.59 |
+| x_in.xp2_in | 10.5 | 14.3 | 17.7 | 1.59 |
+| x_in.xp1_in | 10.5 | 14.2 | 17.7 | 1.58 |
+| x_int1.xp2_in | 10.5 | 14.2 | 17.7 | 1.58 |
+| x_bias.xna_fix | 11.3 | 13.6 | 17.7 | 1.58 |
+| x_bias.xnref | 3.03 | 16.7 | 16.9 | 1.46 |
+| x_bias.xpd | 1.4 | 15.7 | 15.8 | 1.26 |
+| x_int2.xm1 | 8.33 | 10.6 | 13.5 | 0.93 |
+| x_damp.xm1 | 8.23 | 10.5 | 13.3 | 0.90 |
 | x_damp.xm2 | 8.17 | 10.5 | 13.3 | 0.90 |
 | x_int2.xm2 | 8.07 | 10.4 | 13.1 | 0.88 |
-| 526 others | | | 52.6 | 14.11 |
+| 353 others | | | 52.7 | 14.07 |
 
 ## ss_hot (ss, 1.62 V, 85 C, res and cap high), 10 kHz setting (low range, fine code 9)
 
@@ -286,10 +266,6 @@ Integrated from 10.23 Hz to the cutoff of 7.759 kHz, where the sweep ends. The t
 | x_vcm | 0.0074 | 4.42 | 4.42 | 0.59 |
 | bench | 0 | 1.15 | 1.15 | 0.04 |
 | x_bias | 0.572 | 0.677 | 0.887 | 0.02 |
-| x_crep | 1.63e-06 | 0.000363 | 0.000363 | 0.00 |
-| x_cref | 2.15e-09 | 2.92e-07 | 2.92e-07 | 0.00 |
-| x_csw | 5.38e-12 | 1.5e-08 | 1.5e-08 | 0.00 |
-| x_ccmp | 8.19e-18 | 1.96e-16 | 1.96e-16 | 0.00 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
@@ -323,60 +299,56 @@ Integrated from 10.23 Hz to the cutoff of 7.759 kHz, where the sweep ends. The t
 | x_int1.xp1_x | 1.89 | 2.52 | 3.15 | 0.30 |
 | x_buf.xm4 | 3.08 | 0.65 | 3.15 | 0.30 |
 | x_int1.xp2_x | 1.84 | 2.51 | 3.11 | 0.29 |
-| 526 others | | | 10.8 | 3.52 |
+| 353 others | | | 10.8 | 3.52 |
 
 ## ff_cold (ff, 1.98 V, -40 C, res and cap low), 1 MHz setting (high range, fine code 54)
 
-Integrated from 10.18 Hz to the cutoff of 1438 kHz, where the sweep ends. The total is 131 uV rms, and flicker is 41.9 % of its power.
+Integrated from 10.18 Hz to the cutoff of 1438 kHz, where the sweep ends. The total is 131 uV rms, and flicker is 41.6 % of its power.
 
 | Block | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_in | 54.1 | 47.9 | 72.2 | 30.48 |
-| x_int1 | 53.9 | 47.8 | 72 | 30.31 |
-| x_int2 | 21.6 | 38 | 43.7 | 11.14 |
-| x_damp | 21.5 | 37.9 | 43.6 | 11.09 |
-| x_bias | 14.9 | 39 | 41.7 | 10.18 |
-| x_buf | 13.8 | 23.9 | 27.7 | 4.47 |
-| x_vcm | 0.00662 | 15.1 | 15.1 | 1.32 |
-| bench | 0 | 13.1 | 13.1 | 1.00 |
-| x_crep | 0.00155 | 0.707 | 0.707 | 0.00 |
-| x_cref | 8.77e-08 | 0.000435 | 0.000435 | 0.00 |
-| x_csw | 1.94e-11 | 1.5e-05 | 1.5e-05 | 0.00 |
-| x_ccmp | 3.65e-18 | 9.79e-15 | 9.79e-15 | 0.00 |
+| x_in | 54.1 | 47.9 | 72.2 | 30.16 |
+| x_int1 | 53.9 | 47.7 | 72 | 30.00 |
+| x_bias | 15.6 | 41 | 43.9 | 11.14 |
+| x_int2 | 21.6 | 37.9 | 43.6 | 11.01 |
+| x_damp | 21.5 | 37.9 | 43.5 | 10.97 |
+| x_buf | 13.8 | 23.9 | 27.6 | 4.42 |
+| x_vcm | 0.00662 | 15.1 | 15.1 | 1.31 |
+| bench | 0 | 13.1 | 13.1 | 0.99 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
-| x_in.xn3_out | 28.9 | 24.4 | 37.8 | 8.34 |
-| x_in.xn3_in | 28.9 | 24.4 | 37.8 | 8.33 |
-| x_int1.xn3_out | 28.7 | 24.3 | 37.7 | 8.28 |
-| x_int1.xn3_in | 28.7 | 24.3 | 37.6 | 8.27 |
-| x_bias.xne0_fix | 5.57 | 26.2 | 26.8 | 4.20 |
-| x_in.xm1 | 20.8 | 12.9 | 24.5 | 3.51 |
-| x_int1.xm1 | 20.5 | 12.4 | 24 | 3.36 |
-| x_int1.xm2 | 20.1 | 12 | 23.4 | 3.19 |
-| x_in.xm2 | 19.6 | 11.4 | 22.7 | 3.01 |
-| x_int2.xn3_out | 11.8 | 19.3 | 22.6 | 2.99 |
-| x_int2.xn3_in | 11.8 | 19.3 | 22.6 | 2.99 |
-| x_damp.xn3_out | 11.7 | 19.3 | 22.6 | 2.98 |
-| x_damp.xn3_in | 11.7 | 19.3 | 22.6 | 2.97 |
-| x_bias.xna_fix | 13.1 | 13.3 | 18.6 | 2.03 |
-| x_buf.xm1 | 8.6 | 15.7 | 17.9 | 1.88 |
-| x_buf.xm2 | 8.37 | 15.4 | 17.5 | 1.79 |
-| x_bias.xnref | 3.38 | 16 | 16.3 | 1.56 |
-| x_bias.xpd | 1.36 | 15.9 | 16 | 1.49 |
-| x_in.xp2_out | 8.94 | 12.9 | 15.7 | 1.44 |
-| x_int1.xp2_out | 8.91 | 12.9 | 15.7 | 1.44 |
-| x_int1.xp1_out | 8.76 | 12.9 | 15.6 | 1.42 |
-| x_in.xp1_out | 8.74 | 12.9 | 15.6 | 1.42 |
-| x_in.xp2_in | 8.64 | 12.9 | 15.5 | 1.40 |
-| x_int1.xp1_in | 8.64 | 12.8 | 15.5 | 1.40 |
-| x_int1.xp2_in | 8.61 | 12.8 | 15.5 | 1.40 |
-| x_in.xp1_in | 8.61 | 12.8 | 15.5 | 1.39 |
-| rsrc | 0 | 13.1 | 13.1 | 1.00 |
-| x_int2.xm1 | 8.46 | 9.81 | 13 | 0.98 |
-| x_damp.xm2 | 8.28 | 9.67 | 12.7 | 0.95 |
-| x_damp.xm1 | 8.3 | 9.6 | 12.7 | 0.94 |
-| 526 others | | | 48.4 | 13.67 |
+| x_in.xn3_out | 28.9 | 24.4 | 37.8 | 8.25 |
+| x_in.xn3_in | 28.8 | 24.3 | 37.7 | 8.24 |
+| x_int1.xn3_out | 28.7 | 24.3 | 37.6 | 8.19 |
+| x_int1.xn3_in | 28.7 | 24.3 | 37.6 | 8.18 |
+| x_bias.xne0_fix | 5.72 | 27.5 | 28.1 | 4.55 |
+| x_in.xm1 | 20.8 | 12.9 | 24.5 | 3.48 |
+| x_int1.xm1 | 20.5 | 12.4 | 24 | 3.32 |
+| x_int1.xm2 | 20.1 | 12 | 23.4 | 3.16 |
+| x_in.xm2 | 19.6 | 11.4 | 22.7 | 2.98 |
+| x_int2.xn3_out | 11.8 | 19.3 | 22.6 | 2.96 |
+| x_int2.xn3_in | 11.8 | 19.3 | 22.6 | 2.95 |
+| x_damp.xn3_out | 11.7 | 19.3 | 22.6 | 2.94 |
+| x_damp.xn3_in | 11.7 | 19.2 | 22.5 | 2.94 |
+| x_bias.xna_fix | 13.7 | 14.3 | 19.8 | 2.27 |
+| x_buf.xm1 | 8.6 | 15.7 | 17.9 | 1.86 |
+| x_buf.xm2 | 8.37 | 15.4 | 17.5 | 1.78 |
+| x_bias.xnref | 3.47 | 16.7 | 17.1 | 1.69 |
+| x_bias.xpd | 1.39 | 16.6 | 16.7 | 1.61 |
+| x_in.xp2_out | 8.94 | 12.9 | 15.7 | 1.43 |
+| x_int1.xp2_out | 8.91 | 12.9 | 15.7 | 1.42 |
+| x_int1.xp1_out | 8.76 | 12.9 | 15.6 | 1.41 |
+| x_in.xp1_out | 8.73 | 12.9 | 15.6 | 1.40 |
+| x_in.xp2_in | 8.64 | 12.9 | 15.5 | 1.39 |
+| x_int1.xp1_in | 8.64 | 12.8 | 15.5 | 1.38 |
+| x_int1.xp2_in | 8.61 | 12.8 | 15.5 | 1.38 |
+| x_in.xp1_in | 8.61 | 12.8 | 15.4 | 1.38 |
+| rsrc | 0 | 13.1 | 13.1 | 0.99 |
+| x_int2.xm1 | 8.45 | 9.8 | 12.9 | 0.97 |
+| x_damp.xm2 | 8.28 | 9.67 | 12.7 | 0.94 |
+| x_damp.xm1 | 8.29 | 9.59 | 12.7 | 0.93 |
+| 353 others | | | 48.5 | 13.63 |
 
 ## ff_cold (ff, 1.98 V, -40 C, res and cap low), 10 kHz setting (low range, fine code 9)
 
@@ -392,10 +364,6 @@ Integrated from 10.17 Hz to the cutoff of 14.04 kHz, where the sweep ends. The t
 | x_vcm | 0.00579 | 4.09 | 4.09 | 0.59 |
 | bench | 0 | 1.26 | 1.26 | 0.06 |
 | x_bias | 0.526 | 0.639 | 0.828 | 0.02 |
-| x_crep | 1.46e-07 | 0.000399 | 0.000399 | 0.00 |
-| x_cref | 1.27e-10 | 7.13e-08 | 7.13e-08 | 0.00 |
-| x_csw | 2.03e-14 | 2.42e-09 | 2.42e-09 | 0.00 |
-| x_ccmp | 1.06e-20 | 3.36e-19 | 3.36e-19 | 0.00 |
 
 | Device | Flicker (uV rms) | Thermal (uV rms) | Total (uV rms) | Share (%) |
 |---|---|---|---|---|
@@ -429,4 +397,4 @@ Integrated from 10.17 Hz to the cutoff of 14.04 kHz, where the sweep ends. The t
 | x_in.xp2_x | 1.76 | 1.93 | 2.61 | 0.24 |
 | x_int1.xp1_x | 1.76 | 1.92 | 2.61 | 0.24 |
 | x_int1.xp2_x | 1.73 | 1.91 | 2.57 | 0.23 |
-| 526 others | | | 9.33 | 3.06 |
+| 353 others | | | 9.33 | 3.06 |

@@ -70,7 +70,7 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xmd1 | n | 0.001032 | 877 | 0 | 186 | 675 | -186 | triode degeneration |
 | x_int2.xmd2 | n | 0.001029 | 877 | 0 | 186 | 675 | -186 | triode degeneration |
 | x_int2.xsr1_n | n | 2.286e-15 | -1620 | -1296 | 34 | 847 | 1216 | switch |
-| x_int2.xsr1_p | p | 3.614e-09 | 0 | 1296 | 34 | 880 | 1216 | switch, off |
+| x_int2.xsr1_p | p | 3.615e-09 | 0 | 1296 | 34 | 880 | 1216 | switch, off |
 | x_int2.xsr1_off | p | 1.624e-06 | 1620 | 0 | 522 | 935 | -522 | switch |
 | x_int2.xsr2_n | n | 2.285e-15 | -1620 | -1296 | 34 | 847 | 1216 | switch |
 | x_int2.xsr2_p | p | 3.614e-09 | 0 | 1296 | 34 | 880 | 1216 | switch, off |
@@ -273,7 +273,7 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xsr2_n | n | 4.085e-11 | -1620 | -1139 | 53 | 772 | 1015 | switch |
 | x_int2.xsr2_p | p | 0.0008105 | 0 | 1139 | 53 | 625 | 1015 | switch, off |
 | x_int2.xsr2_off | p | 0.0008139 | 1620 | 0 | 712 | 655 | -712 | switch |
-| x_int2.xp1_in | p | 26.4 | 1139 | 539 | 203 | 951 | 336 | saturated |
+| x_int2.xp1_in | p | 26.41 | 1139 | 539 | 203 | 951 | 336 | saturated |
 | x_int2.xp1_x | p | 1.355e-08 | 0 | 539 | 49 | 951 | 416 | off |
 | x_int2.xp1_out | p | 26.39 | 1139 | 520 | 203 | 951 | 317 | saturated |
 | x_int2.xf1 | n | 2.991 | 599 | 1139 | 62 | 662 | 1015 | saturated |
@@ -394,11 +394,11 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_buf.xmsf | n | 4.924 | 666 | 527 | 80 | 605 | 447 | saturated |
 | x_buf.xmpb | n | 5.005 | 666 | 675 | 80 | 605 | 595 | saturated |
 | x_buf.xm1 | n | 4.96 | 732 | 687 | 59 | 722 | 606 | saturated |
-| x_buf.xm2 | n | 4.98 | 734 | 223 | 60 | 722 | 142 | saturated |
+| x_buf.xm2 | n | 4.98 | 734 | 223 | 60 | 722 | 143 | saturated |
 | x_buf.xm3 | p | 4.96 | 1452 | 683 | 287 | 1130 | 396 | saturated |
-| x_buf.xm4 | p | 4.98 | 1452 | 1147 | 287 | 1130 | 860 | saturated |
+| x_buf.xm4 | p | 4.98 | 1452 | 1146 | 287 | 1130 | 859 | saturated |
 | x_buf.xmf | n | 4.924 | 769 | 1452 | 56 | 776 | 1372 | saturated |
-| x_buf.xm6 | n | 49.06 | 832 | 1340 | 140 | 672 | 1200 | saturated |
+| x_buf.xm6 | n | 49.44 | 832 | 1340 | 141 | 672 | 1200 | saturated |
 | x_buf.xm8 | p | 5.005 | 1304 | 1304 | 220 | 1081 | 1084 | saturated |
 | x_buf.xm7 | p | 49.06 | 1304 | 637 | 220 | 1081 | 417 | saturated |
 | x_buf.xpdb | n | 2.439e-09 | 0 | 666 | 33 | 793 | 586 | off |
