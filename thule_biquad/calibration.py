@@ -1,4 +1,4 @@
-"""Start-up calibration of biquad_ctrl: the replica search, its correction and the code and fraction it writes."""
+"""Reference of the start-up calibration's search: both passes, the correction, and the code and fraction it writes."""
 
 import re
 from pathlib import Path

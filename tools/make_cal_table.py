@@ -1,6 +1,6 @@
 """Replica-to-cutoff correction table of the calibration from typical simulations (make cal-table).
 
-Writes rtl/cal_table.svh, which biquad_ctrl includes, and rtl/cal_table.csv with
+Writes rtl/cal_table.svh, for the calibration logic to include, and rtl/cal_table.csv with
 the figures behind each entry.
 """
 import sys
