@@ -18,8 +18,8 @@ FRACTION_MIN = -16
 FRACTION_MAX = 15
 FRACTION_SCALE = 256
 
-# The sum of a trim fraction and a calibration fraction, as biquad_ctrl's
-# six-bit scaling input takes it.
+# The sum of a trim fraction and a calibration fraction, which the
+# calibration's reference (thule_biquad.calibration) scales by.
 WIDE_FRACTION_MIN = -32
 WIDE_FRACTION_MAX = 31
 
