@@ -13,7 +13,7 @@ xmpb pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 * input pair, 5 uA a side
 * Gate area sets the flicker noise of the buffer and loads node y with about
 * 0.25 pF. For a given area the long channel keeps Vgs up, which xm2 needs at
-* the ff_cold peak.
+* the top of the swing.
 xm1 d1   inn tail vss sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 xm2 out1 inp tail vss sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
@@ -32,15 +32,20 @@ xmf vdd  d1   gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
 
 * second stage, 50 uA
-* NMOS so that out1 sits one Vgs up. 4/0.5 keeps that Vgs high enough for xm2
-* at the ff_cold peak at 50 uA, where 80 uA left the supply current row at
-* code 55 at 0.65 mA. The output pole falls with gm, so Cc is 2 pF.
-xm6 out   out1  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS so that out1, xm2's drain, sits one Vgs up. The worst case is fast
+* transistors at 1.98 V and 85 C, where vcm is highest and both Vgs are
+* lowest. W/L = 3 runs xm6 in strong inversion, nearer its zero temperature
+* coefficient, and keeps xm2 94 mV out of triode at the peak there. More than
+* 50 uA would put the supply current at code 55 over 0.6 mA.
+xm6 out   out1  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 out   pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 
-* Miller compensation, 2 pF with a zero resistor of about 11 kohm
-xrz out1 mid vss sky130_fd_pr__res_high_po w=0.35 l=10
+* Miller compensation, 2 pF with a zero resistor of about 19 kohm
+* The narrow xm6 lowers the output pole, so the zero sits well below it to
+* hold the phase margin. A larger Cc would also do, but it lowers the loop
+* gain in band and takes up to 2 % off the top codes' cutoff.
+xrz out1 mid vss sky130_fd_pr__res_high_po w=0.35 l=18
 xcc mid  out sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
 
 * power-down: the bias mirror's gate to vss

@@ -54,4 +54,4 @@ After:
 | ff_cold | 8.3 | 23.6 | 74.3 | 12.8 | -61.0 | 103.4 | 54 (xm2) | 0.261 |
 | ss_cold | 8.3 | 24.3 | 86.8 | 11.5 | -79.6 | 97.9 | 65 (xmsf) | 0.256 |
 
-The noise figures come from buffer_noise.sp, THD from buffer_thd.sp, supply current, margins and input capacitance from buffer_op.sp, all in benches/buffer, and the phase margin from the buffer loop-gain bench benches/buffer.sp. Each deck runs with a corner header and the bias and buffer cells in front. Note that ss_hot, where the rule does not apply, comes closest to the 10 kHz limit.
+The noise figures come from buffer_noise.sp, THD from buffer_thd.sp, supply current, margins and input capacitance from buffer_op.sp, all in benches/buffer, and the phase margin from the buffer loop-gain bench benches/buffer.sp. Each deck runs with a corner header and the bias and buffer cells in front. Note that ss_hot, where the rule does not apply, comes closest to the 10 kHz limit. The second stage and the zero resistor were later changed for headroom at 1.98 V and 85 C, and Buffer input headroom, section 1.98 V at 85 C, gives the present figures.

@@ -93,17 +93,17 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xpu2 | p | 4.615e-09 | 0 | 1296 | 34 | 818 | 1216 | off |
 | x_int2.xpd3 | n | 1.337e-12 | 0 | 601 | 34 | 855 | 520 | off |
 | x_buf.xmb | n | 4.985 | 697 | 697 | 80 | 636 | 617 | saturated |
-| x_buf.xmt | n | 9.617 | 697 | 383 | 80 | 636 | 303 | saturated |
+| x_buf.xmt | n | 9.618 | 697 | 384 | 80 | 636 | 304 | saturated |
 | x_buf.xmsf | n | 4.575 | 697 | 147 | 80 | 636 | 66 | saturated |
 | x_buf.xmpb | n | 4.744 | 697 | 289 | 80 | 636 | 209 | saturated |
-| x_buf.xm1 | n | 4.808 | 719 | 496 | 58 | 707 | 415 | saturated |
-| x_buf.xm2 | n | 4.809 | 719 | 486 | 58 | 707 | 406 | saturated |
-| x_buf.xm3 | p | 4.808 | 1473 | 740 | 287 | 1150 | 453 | saturated |
-| x_buf.xm4 | p | 4.809 | 1473 | 750 | 287 | 1150 | 462 | saturated |
+| x_buf.xm1 | n | 4.814 | 719 | 495 | 58 | 707 | 415 | saturated |
+| x_buf.xm2 | n | 4.804 | 718 | 634 | 58 | 707 | 553 | saturated |
+| x_buf.xm3 | p | 4.814 | 1473 | 741 | 288 | 1150 | 453 | saturated |
+| x_buf.xm4 | p | 4.804 | 1473 | 602 | 288 | 1150 | 314 | saturated |
 | x_buf.xmf | n | 4.575 | 732 | 1473 | 55 | 738 | 1393 | saturated |
-| x_buf.xm6 | n | 46.22 | 869 | 1101 | 142 | 708 | 959 | saturated |
+| x_buf.xm6 | n | 46.22 | 1015 | 1098 | 221 | 715 | 877 | saturated |
 | x_buf.xm8 | p | 4.744 | 1330 | 1330 | 221 | 1106 | 1108 | saturated |
-| x_buf.xm7 | p | 46.22 | 1330 | 517 | 221 | 1106 | 296 | saturated |
+| x_buf.xm7 | p | 46.22 | 1330 | 516 | 221 | 1106 | 295 | saturated |
 | x_buf.xpdb | n | 9.223e-12 | 0 | 697 | 33 | 842 | 617 | off |
 
 ## tt (tt, 1.8 V, 27 C)
@@ -192,17 +192,17 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xpu2 | p | 7.608e-05 | 0 | 1206 | 45 | 586 | 1102 | off |
 | x_int2.xpd3 | n | 1.532e-08 | 0 | 534 | 43 | 768 | 430 | off |
 | x_buf.xmb | n | 4.997 | 642 | 642 | 102 | 549 | 538 | saturated |
-| x_buf.xmt | n | 9.892 | 642 | 532 | 102 | 549 | 428 | saturated |
-| x_buf.xmsf | n | 4.876 | 642 | 396 | 102 | 549 | 293 | saturated |
+| x_buf.xmt | n | 9.893 | 642 | 532 | 102 | 549 | 429 | saturated |
+| x_buf.xmsf | n | 4.876 | 642 | 396 | 102 | 549 | 292 | saturated |
 | x_buf.xmpb | n | 4.96 | 642 | 560 | 102 | 549 | 457 | saturated |
-| x_buf.xm1 | n | 4.939 | 689 | 584 | 75 | 657 | 480 | saturated |
-| x_buf.xm2 | n | 4.953 | 690 | 302 | 75 | 657 | 199 | saturated |
-| x_buf.xm3 | p | 4.939 | 1404 | 684 | 330 | 1039 | 353 | saturated |
-| x_buf.xm4 | p | 4.953 | 1404 | 965 | 330 | 1039 | 635 | saturated |
+| x_buf.xm1 | n | 4.943 | 689 | 583 | 75 | 658 | 480 | saturated |
+| x_buf.xm2 | n | 4.95 | 689 | 470 | 75 | 658 | 366 | saturated |
+| x_buf.xm3 | p | 4.943 | 1404 | 684 | 330 | 1039 | 353 | saturated |
+| x_buf.xm4 | p | 4.95 | 1404 | 797 | 330 | 1039 | 467 | saturated |
 | x_buf.xmf | n | 4.876 | 720 | 1404 | 72 | 711 | 1300 | saturated |
-| x_buf.xm6 | n | 48.57 | 834 | 1219 | 181 | 629 | 1038 | saturated |
+| x_buf.xm6 | n | 48.56 | 1000 | 1217 | 279 | 634 | 938 | saturated |
 | x_buf.xm8 | p | 4.96 | 1239 | 1238 | 251 | 990 | 987 | saturated |
-| x_buf.xm7 | p | 48.54 | 1239 | 578 | 251 | 990 | 327 | saturated |
+| x_buf.xm7 | p | 48.54 | 1239 | 578 | 251 | 990 | 326 | saturated |
 | x_buf.xpdb | n | 6.556e-08 | 0 | 642 | 43 | 769 | 538 | off |
 
 ## ss_hot (ss, 1.62 V, 85 C, res and cap high)
@@ -291,17 +291,17 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xpu2 | p | 0.0003775 | 0 | 1139 | 52 | 552 | 1015 | off |
 | x_int2.xpd3 | n | 9.407e-08 | 0 | 503 | 52 | 758 | 380 | off |
 | x_buf.xmb | n | 4.994 | 626 | 626 | 120 | 502 | 503 | saturated |
-| x_buf.xmt | n | 9.83 | 626 | 448 | 120 | 502 | 325 | saturated |
-| x_buf.xmsf | n | 4.8 | 626 | 261 | 120 | 502 | 138 | saturated |
+| x_buf.xmt | n | 9.83 | 626 | 449 | 120 | 502 | 325 | saturated |
+| x_buf.xmsf | n | 4.8 | 626 | 261 | 120 | 502 | 137 | saturated |
 | x_buf.xmpb | n | 4.91 | 626 | 437 | 120 | 502 | 314 | saturated |
-| x_buf.xm1 | n | 4.911 | 651 | 492 | 88 | 599 | 368 | saturated |
-| x_buf.xm2 | n | 4.919 | 651 | 394 | 88 | 599 | 271 | saturated |
-| x_buf.xm3 | p | 4.911 | 1358 | 679 | 363 | 961 | 316 | saturated |
-| x_buf.xm4 | p | 4.919 | 1358 | 777 | 363 | 961 | 414 | saturated |
-| x_buf.xmf | n | 4.8 | 679 | 1359 | 86 | 650 | 1235 | saturated |
-| x_buf.xm6 | n | 48.01 | 842 | 1097 | 218 | 593 | 879 | saturated |
+| x_buf.xm1 | n | 4.921 | 651 | 491 | 88 | 599 | 367 | saturated |
+| x_buf.xm2 | n | 4.91 | 651 | 592 | 88 | 599 | 468 | saturated |
+| x_buf.xm3 | p | 4.921 | 1359 | 680 | 364 | 961 | 316 | saturated |
+| x_buf.xm4 | p | 4.909 | 1359 | 579 | 364 | 961 | 215 | saturated |
+| x_buf.xmf | n | 4.8 | 679 | 1359 | 86 | 650 | 1236 | saturated |
+| x_buf.xm6 | n | 47.94 | 1038 | 1096 | 339 | 601 | 757 | saturated |
 | x_buf.xm8 | p | 4.91 | 1182 | 1181 | 277 | 913 | 904 | saturated |
-| x_buf.xm7 | p | 47.93 | 1182 | 520 | 277 | 913 | 243 | saturated |
+| x_buf.xm7 | p | 47.93 | 1182 | 519 | 277 | 913 | 242 | saturated |
 | x_buf.xpdb | n | 4.116e-07 | 0 | 626 | 51 | 748 | 503 | off |
 
 ## ff_cold (ff, 1.98 V, -40 C, res and cap low)
@@ -390,15 +390,15 @@ The margin is |vds| - max(|vdsat|, 4 kT/q). Voltages of p-channel devices are gi
 | x_int2.xpu2 | p | 4.982e-06 | 0 | 1281 | 35 | 623 | 1201 | off |
 | x_int2.xpd3 | n | 1.085e-10 | 0 | 573 | 34 | 801 | 493 | off |
 | x_buf.xmb | n | 5 | 666 | 666 | 80 | 605 | 586 | saturated |
-| x_buf.xmt | n | 9.94 | 666 | 610 | 80 | 605 | 529 | saturated |
+| x_buf.xmt | n | 9.941 | 666 | 610 | 80 | 605 | 530 | saturated |
 | x_buf.xmsf | n | 4.924 | 666 | 527 | 80 | 605 | 447 | saturated |
 | x_buf.xmpb | n | 5.005 | 666 | 675 | 80 | 605 | 595 | saturated |
-| x_buf.xm1 | n | 4.96 | 732 | 687 | 59 | 722 | 606 | saturated |
-| x_buf.xm2 | n | 4.98 | 734 | 223 | 60 | 722 | 143 | saturated |
-| x_buf.xm3 | p | 4.96 | 1452 | 683 | 287 | 1130 | 396 | saturated |
-| x_buf.xm4 | p | 4.98 | 1452 | 1146 | 287 | 1130 | 859 | saturated |
-| x_buf.xmf | n | 4.924 | 769 | 1452 | 56 | 776 | 1372 | saturated |
-| x_buf.xm6 | n | 49.44 | 832 | 1340 | 141 | 672 | 1200 | saturated |
+| x_buf.xm1 | n | 4.963 | 732 | 686 | 59 | 722 | 606 | saturated |
+| x_buf.xm2 | n | 4.978 | 734 | 357 | 59 | 722 | 277 | saturated |
+| x_buf.xm3 | p | 4.963 | 1452 | 683 | 287 | 1130 | 396 | saturated |
+| x_buf.xm4 | p | 4.978 | 1452 | 1012 | 287 | 1130 | 725 | saturated |
+| x_buf.xmf | n | 4.924 | 769 | 1453 | 56 | 776 | 1372 | saturated |
+| x_buf.xm6 | n | 49.06 | 965 | 1338 | 214 | 674 | 1124 | saturated |
 | x_buf.xm8 | p | 5.005 | 1304 | 1304 | 220 | 1081 | 1084 | saturated |
-| x_buf.xm7 | p | 49.06 | 1304 | 637 | 220 | 1081 | 417 | saturated |
+| x_buf.xm7 | p | 49.06 | 1304 | 636 | 220 | 1081 | 416 | saturated |
 | x_buf.xpdb | n | 2.439e-09 | 0 | 666 | 33 | 793 | 586 | off |
