@@ -236,6 +236,10 @@ A third review looked at the filter where a trimmed part runs, and at the verifi
      - minor
      - drive scaled from vout against vcm
      - thd vout_vpp 0.199 at every corner
+   * - the datasheet did not say that vcm carries part of the signal (-18 to -21 dB at fc/5), that iref is drawn to vss, or that the buffer can oscillate with no load
+     - minor
+     - Pins table and conditions say so
+     - documents only
 
 The plan's modes beyond the specification were reviewed next (power-down and a trim finer than a code). Its findings are below with the run or test that covers each one. Figures are from `signoff run signoff/biquad.toml` of the commit named in the README with the extracted ota_prog, unless the row names another run.
 

@@ -28,7 +28,7 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The table and the paragraphs after it are from the `.ci/run` of commit 0463984 on a fresh clone (four corners, 20 mismatch samples at tt; 1801 s on 8 cores). Its verdicts were SIGNOFF OPEN for signoff/biquad.toml, open only on the two rows at the trimmed codes below, and SIGNOFF PASS for signoff/ota_prog.toml. signoff/pending lists those two rows and the tool row on LVS. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The source is 10 kohm floating on vcm, and gains, swing and THD are of vout against vcm. The table and the paragraphs after it are from the `.ci/run` of commit 0463984 on a fresh clone (four corners, 20 mismatch samples at tt; 1801 s on 8 cores). Its verdicts were SIGNOFF OPEN for signoff/biquad.toml, open only on the two rows at the trimmed codes below, and SIGNOFF PASS for signoff/ota_prog.toml. signoff/pending lists those two rows and the tool row on LVS. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|
