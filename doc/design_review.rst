@@ -236,6 +236,10 @@ A third review looked at the filter where a trimmed part runs, and at the verifi
      - minor
      - drive scaled from vout against vcm
      - thd vout_vpp 0.199 at every corner
+   * - no corner crossed 1.98 V with 85 C, where the buffer's xm2 left saturation: thd -24.9 dBc, dr 42.7 dB (ff)
+     - serious
+     - second stage 1.5/0.5, zero resistor 19 kohm (doc/notes/buffer_headroom.md)
+     - thd_hot_high_supply -45.2 dBc worst; dr_1mhz_hot_high_supply 56.0 dB, dr_10khz_hot_high_supply 52.0 dB
    * - the datasheet did not say that vcm carries part of the signal (-18 to -21 dB at fc/5), that iref is drawn to vss, or that the buffer can oscillate with no load
      - minor
      - Pins table and conditions say so

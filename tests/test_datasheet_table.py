@@ -85,3 +85,33 @@ def test_bench_figures_take_a_deck_echo_and_the_post_first(tmp_path):
     (folder / "post.log").write_text("wakeup_us = 10.64\n")
     figures = table_tool.bench_figures(tmp_path, "pd", "tt")
     assert figures["pd_current_ua"] == 0.00604 and figures["wakeup_us"] == 10.64 and "note" not in figures
+
+
+VALUES = [{"row": "thd", "where": "tt", "value": "-44.5"}, {"row": "thd", "where": "ss_cold", "value": "-41.9"}]
+
+
+def test_table_gives_least_typical_and_greatest(monkeypatch):
+    monkeypatch.setattr(table_tool, "rows", lambda: [{"name": "thd", "figure": "thd.thd_dbc", "max": -40,
+                                                      "unit": "dBc", "about": "THD"}])
+    line = table_tool.table(VALUES, "a run").splitlines()[-1]
+    assert line == "| THD | -44.5 | -44.5 | -41.9 | at most -40 dBc | thd | transistors, extracted ota_prog |"
+
+
+CAL_ROW = {"name": "cal_err_1m_pct", "figure": "cal.cal_err_1m_pct", "min": -4, "max": 4, "unit": "%",
+           "about": "cutoff after a calibration to 1 MHz"}
+
+
+def test_a_row_listed_as_not_built_is_printed_so(monkeypatch):
+    monkeypatch.setattr(table_tool, "rows", lambda: [CAL_ROW])
+    pending = "biquad:spec:thd_trimmed_1mhz     -34.5 dBc at ff_cold\nbiquad:spec:cal_err_*    not built yet: no cal bench\n"
+    line = table_tool.table(VALUES, "a run", pending).splitlines()[-1]
+    assert line.startswith("| cutoff after a calibration to 1 MHz | not built |")
+    assert line.endswith("| -4 to 4 % | cal | listed in signoff/pending |")
+
+
+@pytest.mark.parametrize("pending", ["", "biquad:spec:cal_err_*    -3.1 % at ff_cold, three attempts\n",
+                                     "biquad:spec:thd_*    not built yet\n", "garbled line\n"])
+def test_a_row_without_a_value_fails_unless_listed_as_not_built(monkeypatch, pending):
+    monkeypatch.setattr(table_tool, "rows", lambda: [CAL_ROW])
+    with pytest.raises(SystemExit):
+        table_tool.table(VALUES, "a run", pending)

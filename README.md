@@ -28,28 +28,30 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The source is 10 kohm floating on vcm, and gains, swing and THD are of vout against vcm. The table and the paragraphs after it are from the `.ci/run` of commit 0463984 on a fresh clone (four corners, 20 mismatch samples at tt; 1801 s on 8 cores). Its verdicts were SIGNOFF OPEN for signoff/biquad.toml, open only on the two rows at the trimmed codes below, and SIGNOFF PASS for signoff/ota_prog.toml. signoff/pending lists those two rows and the tool row on LVS. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
+ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes from the filter with the extracted ota_prog placed back four times; bias, vcm_gen and buffer are still schematics with junction areas and estimated wire loads. The model row compares the Verilog-A model with that filter. The source is 10 kohm floating on vcm, and gains, swing and THD are of vout against vcm. The table and the paragraphs after it are from the `.ci/run` of commit 77cfe80 on a fresh clone (four corners, 20 mismatch samples at tt; 2449 s on 8 cores). Its verdicts were SIGNOFF OPEN for signoff/biquad.toml, open only on rows in signoff/pending (the two rows at the trimmed codes below and the calibration rows not built yet), and SIGNOFF PASS for signoff/ota_prog.toml. signoff/pending lists those rows and the tool row on LVS. doc/datasheet.md holds the full table. The tt column can be repeated with `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the bench named in the last column.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|
-| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.11 | -0.21 | -0.07 | -0.10 | whole |
-| gain at 5 MHz, same run (dB) | -27.7 | -28.0 | -25.6 | -29.0 | whole |
-| cutoff of the lowest and highest code (kHz) | 6.51, 1547 | 4.92, 1135 | 8.96, 2293 | 6.27, 1607 | ac |
-| Q at the 1 MHz and 10 kHz settings | 0.697, 0.729 | 0.693, 0.722 | 0.703, 0.737 | 0.702, 0.722 | ac |
-| smallest and largest code step (%) | 4.05, 5.70 | 4.02, 5.73 | 3.58, 5.69 | 4.36, 5.69 | steps |
-| cutoff after trim to 100 kHz, low and high range (%) | +0.91, +0.92 | +1.74, +1.66 | -0.67, -1.96 | -1.46, +0.48 | trim |
-| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | +2.19, +0.26 | +0.04, +2.99 | +3.79, +0.46 | -1.71, +2.30 | trim |
-| same, trim with a fraction in two steps (%) | -0.23, -0.05 | +0.04, +0.00 | +0.18, +0.08 | +0.03, -0.02 | trim |
-| cutoff after trim with a fraction to 100 kHz, low and high (%) | +0.09, -0.12 | -0.06, -0.21 | -0.02, +0.11 | +0.12, -0.16 | trim |
-| THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -44.5 | -43.6 | -43.8 | -41.9 | thd |
-| dynamic range at the 1 MHz and 10 kHz settings (dB) | 56.5, 52.6 | 57.1, 53.4 | 55.0, 51.3 | 56.5, 52.5 | dr |
+| gain at 200 kHz, 1 MHz setting written through biquad_ctrl (dB) | -0.11 | -0.21 | -0.05 | -0.10 | whole |
+| gain at 5 MHz, same run (dB) | -28.0 | -28.2 | -25.9 | -29.5 | whole |
+| cutoff of the lowest and highest code (kHz) | 6.51, 1539 | 4.92, 1129 | 8.96, 2279 | 6.27, 1590 | ac |
+| Q at the 1 MHz and 10 kHz settings | 0.698, 0.729 | 0.695, 0.722 | 0.704, 0.737 | 0.706, 0.723 | ac |
+| smallest and largest code step (%) | 4.05, 5.70 | 4.00, 5.73 | 3.58, 5.69 | 4.36, 5.69 | steps |
+| cutoff after trim to 100 kHz, low and high range (%) | +0.90, +0.92 | +1.74, +1.66 | -0.67, -1.95 | -1.47, +0.47 | trim |
+| cutoff after trim to 10 kHz (low) and 1 MHz (high) (%) | +2.19, +0.02 | +0.04, +2.55 | +3.80, +0.33 | -1.71, +1.76 | trim |
+| same, trim with a fraction in two steps (%) | -0.23, +0.02 | +0.04, +0.09 | +0.18, -0.05 | +0.03, +0.13 | trim |
+| cutoff after trim with a fraction to 100 kHz, low and high (%) | +0.09, -0.11 | -0.07, -0.22 | -0.02, +0.12 | +0.12, -0.17 | trim |
+| THD, 200 mVpp at 200 kHz, 1 MHz setting (dBc) | -44.8 | -43.7 | -44.6 | -41.9 | thd |
+| dynamic range at the 1 MHz and 10 kHz settings (dB) | 56.7, 52.6 | 57.2, 53.5 | 55.3, 51.3 | 56.6, 52.5 | dr |
+| THD as above at 1.98 V and 85 C, process of the corner (dBc) | -45.4 | -45.2 | -45.5 | | thd |
+| dynamic range as above at 1.98 V and 85 C (dB) | 56.9, 52.6 | 57.6, 53.2 | 56.0, 52.0 | | dr |
 | code the trim returns for 1 MHz | 54 | 61 | 47 | 54 | trimmed |
-| THD there, 200 mVpp at one fifth of cutoff (dBc) | -44.5 | **-38.9** | **-34.2** | -41.7 | trimmed |
+| THD there, 200 mVpp at one fifth of cutoff (dBc) | -44.8 | **-39.0** | **-34.5** | -41.8 | trimmed |
 | smallest tail headroom, trimmed and top codes (mV) | 84 | **-44** | 238 | 27 | trimmed |
-| dynamic range at the trimmed 1 MHz and 10 kHz codes (dB) | 56.5, 52.6 | 51.7, 53.9 | 53.2, 50.9 | 56.5, 52.5 | dr_trimmed |
-| step overshoot of ota_prog, smallest and largest of four codes (%) | 0.0, 5.4 | 0.0, 5.5 | 0.0, 5.9 | 0.0, 4.8 | ota_step |
-| buffer phase margin into 5 pF (deg) | 73 | 77 | 69 | 82 | buffer |
-| model cutoff against the transistors, largest error (%) | 0.95 | 0.98 | 0.99 | 1.77 | model |
+| dynamic range at the trimmed 1 MHz and 10 kHz codes (dB) | 56.7, 52.6 | 51.8, 53.9 | 53.3, 51.0 | 56.6, 52.5 | dr_trimmed |
+| step overshoot of ota_prog, smallest and largest of four codes (%) | 0.0, 5.5 | 0.0, 5.5 | 0.0, 5.9 | 0.0, 4.8 | ota_step |
+| buffer phase margin into 5 pF (deg) | 71 | 74 | 67 | 74 | buffer |
+| model cutoff against the transistors, largest error (%) | 0.95 | 0.97 | 0.99 | 1.81 | model |
 | supply current at the 1 MHz setting and one code above (mA) | 0.545, 0.593 | | | | idd |
 | current from vdd in power-down (nA) | 6.0 | 13.7 | 3.2 (729 at 85 C) | 2.0 | pd |
 | wake-up from pd falling to vout within 1 % (us) | 10.6 | 13.1 | 8.7 | 12.6 | pd |
@@ -57,9 +59,11 @@ ota_prog is drawn (layout/ota_prog.tcl), and every filter figure below comes fro
 
 The figures in bold miss their rows (thd_trimmed_1mhz at most -40 dBc, tail_headroom_mv at least 0 mV), which stand in signoff/pending. A trimmed part runs at the code its trim returns, and one pair geometry spreads its overdrive about three times from the fast cold part to the slow hot one: the fast part's pair is too near weak inversion for its third harmonic, and the slow hot part's tail units fall under 4 UT at the top codes. doc/notes/trimmed_thd.md records three attempts and a hand-set prototype of the next step, switched triode segments, which met -40 dBc at both corners on the schematic.
 
-Over 20 mismatch samples at tt, Q spans 0.689 to 0.704 at the 1 MHz setting and 0.715 to 0.745 at the 10 kHz setting, the smallest code step is 1.35 %, and its mean less three standard deviations is 1.36 % (row monotonic_3sigma, at least 1 %). Every trim takes the ratio table at the corner's temperature (doc/notes/trim_drift.md). Q stays within the 5 % stretch rows at every corner. The cutoff reaches 1135 kHz at ss_hot, short of the 1.5 MHz stretch row, because the tail units are already under 4 UT at the top codes there. The control logic drives the Verilog-A model in its bench with 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.46 ns of setup slack and 0.10 ns of hold slack.
+The rows at 1.98 V and 85 C (thd_hot_high_supply, dr_1mhz_hot_high_supply, dr_10khz_hot_high_supply) run the thd and dr benches with the transistors and passives of tt, ss_hot and ff_cold at that supply and temperature, which no corner reaches. There the buffer's input device once left saturation, and its second stage was resized for it (doc/notes/buffer_headroom.md).
 
-Power-down (pd input of the core, bit 0 of register 3) turns off every current with the reference off, and the logic forces the DAC word to zero; the ff_cold part at 85 C draws 0.73 uA, against 5 uA (doc/notes/power_down.md). The trim fraction in bits [11:7] of each trim register scales the law's mantissa by (256 + f) / 256. The trim with a fraction measures at the reference code and once more at the setting of its first step, and lands within 0.23 % of every target at every corner, where one measurement left up to 2 % of the ratio table's drift over process (doc/notes/trim_fraction.md). The logic bench checks 74,197 words, and the planted faults (fraction with the wrong sign in the high range, vcm string switch held on in power-down) are caught by logic_bench and pd_current_typ_ua.
+Over 20 mismatch samples at tt, Q spans 0.690 to 0.706 at the 1 MHz setting and 0.715 to 0.745 at the 10 kHz setting, the smallest code step is 1.35 %, and its mean less three standard deviations is 1.36 % (row monotonic_3sigma, at least 1 %). Every trim takes the ratio table at the corner's temperature (doc/notes/trim_drift.md). Q stays within the 5 % stretch rows at every corner. The cutoff reaches 1129 kHz at ss_hot, short of the 1.5 MHz stretch row, because the tail units are already under 4 UT at the top codes there. The control logic drives the Verilog-A model in its bench with 0 failures and 0 unknown outputs after reset, and after the stock flow it has no violations, 18.46 ns of setup slack and 0.10 ns of hold slack.
+
+That CI run missed its 30-minute aim. Its spec phase took 1882 s. The same phase of the tree before the rows at 1.98 V and 85 C (commit b940091, `signoff run signoff/biquad.toml --only spec`) took 1606 s on the same machine, against 773 s in the clean-clone CI run of e5a0e73, whose filter and benches are the same, so the machine ran about twice as slow and the three new rows add about 280 s.
 
 ### ota_prog alone
 
@@ -71,7 +75,7 @@ The cutoff at a fixed code moves with process, supply and temperature, and the t
 
 | Setting | tt | ss_hot | ff_cold | ss_cold | Spread |
 |---|---|---|---|---|---|
-| 1 MHz setting (high, code 54), kHz | 1002.6 | 754.3 | 1438.1 | 1023.0 | -25 % to +43 % |
+| 1 MHz setting (high, code 54), kHz | 1000.2 | 752.5 | 1434.3 | 1017.5 | -25 % to +43 % |
 | 10 kHz setting (low, code 9), kHz | 10.22 | 7.75 | 14.00 | 9.83 | -24 % to +37 % |
 | high-range reference (code 7), kHz | 100.9 | 75.5 | 139.9 | 96.3 | -25 % to +39 % |
 | low-range reference (code 55), kHz | 100.9 | 76.6 | 143.2 | 103.8 | -24 % to +42 % |
