@@ -35,7 +35,7 @@ xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
 * NMOS so that out1, xm2's drain, sits one Vgs up. The worst case is fast
 * transistors at 1.98 V and 85 C, where vcm is highest and both Vgs are
 * lowest. W/L = 3 runs xm6 in strong inversion, nearer its zero temperature
-* coefficient, and keeps xm2 94 mV out of triode at the peak there. More than
+* coefficient, and keeps xm2 95 mV out of triode at the peak there. More than
 * 50 uA would put the supply current at code 55 over 0.6 mA.
 xm6 out   out1  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
